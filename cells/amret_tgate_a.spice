@@ -1,0 +1,10 @@
+* Transmission gate with dummies on side A
+
+.subckt amret_tgate_a A B CK CKB VDD VSS
+* switch
+XMN A CK B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP A CKB B VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+* half-size dummies on side A
+XDNA A CKB A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XDPA A CK A VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends
