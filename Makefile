@@ -1,0 +1,32 @@
+# AMRET build
+
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS = amret_tgate_s amret_tgate_a amret_tgate_n amret_guard_p amret_guard_n
+LIBRARY = lib/amret/amret.tcl lib/amret/pkgIndex.tcl layout/common.tcl
+
+.PHONY: all test check clean $(CELLS)
+
+all: $(CELLS)
+
+$(CELLS): %: build/gds/%.gds
+
+# Draw each cell in Magic and write its GDS
+build/gds/%.gds: layout/%.tcl $(LIBRARY)
+	@mkdir -p build/log
+	$(MAGIC) $< > build/log/$*.log 2>&1 || { tail -n 20 build/log/$*.log; exit 1; }
+	@grep -E '^$*: ' build/log/$*.log
+
+check: all
+	tclsh tests/run.tcl
+
+# Run the own tests, then the sign-off, and print what is still open
+test: all
+	@status=0; \
+	tclsh tests/run.tcl || status=1; \
+	signoff run signoff/amret.toml || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+# Layout build helpers
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require amret
+
+proc start {name} {
+    global root
+    file mkdir [file join $root build mag] [file join $root build gds]
+    drc off
+    cd [file join $root build mag]
+    load $name -silent
+    units internal
+    snap internal
+    puts "drawing $name"
+}
+
+# Check the drawn cell in Magic, then write it out
+#
+# Exit non-zero on any error, so that make stops on a bad layout.
+proc finish {name} {
+    global root
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    if {$count != 0} {
+        foreach {why boxes} [drc listall why] {
+            puts "drc: $why ([llength $boxes] places, first [lindex $boxes 0])"
+        }
+        error "$count Magic DRC errors"
+    }
+    save $name
+    gds write [file join $root build gds $name.gds]
+    puts "$name: written, Magic DRC clean"
+}
+
+proc build {name body} {
+    if {[catch {
+        start $name
+        uplevel #0 $body
+        finish $name
+    } message]} {
+        puts "$name: $message"
+        puts $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}

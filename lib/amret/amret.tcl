@@ -1,0 +1,430 @@
+# AMRET layout generators
+
+package provide amret 0.1
+
+namespace eval amret {
+    variable version 0.1
+
+    # Kit limits of the thin-oxide devices
+    variable device {
+        nfet_01v8 {wmin 0.42 lmin 0.15}
+        pfet_01v8 {wmin 0.42 lmin 0.15}
+    }
+
+    # Tap ring limits
+    variable ringWidthMin 0.29
+    variable ringClearanceMin 0.30
+
+    # Contact geometry shared by the generators
+    variable contact 0.17
+    variable contactGate 0.06
+    variable diffEnclosure 0.06
+    variable islandGap 0.32
+    variable wire 0.23
+    variable wireGap 0.14
+}
+
+# Paint and box helpers
+
+proc amret::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [amret::um $x1] [amret::um $y1] [amret::um $x2] [amret::um $y2]
+    magic::paint $layer
+}
+
+proc amret::um {value} {
+    return [format %.3fum $value]
+}
+
+proc amret::grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+proc amret::union {args} {
+    set result {}
+    foreach box $args {
+        if {$box eq ""} continue
+        if {$result eq ""} {
+            set result $box
+            continue
+        }
+        lassign $result x1 y1 x2 y2
+        lassign $box u1 v1 u2 v2
+        set result [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] \
+            [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
+    }
+    return $result
+}
+
+# Parameter checks shared by the generators
+
+proc amret::require {condition message} {
+    if {!$condition} {
+        error "amret: $message"
+    }
+}
+
+proc amret::number {name value} {
+    amret::require [string is double -strict $value] "$name must be a number, not '$value'"
+    return $value
+}
+
+proc amret::checkDevice {type w l what} {
+    variable device
+    amret::require [dict exists $device $type] "unknown device '$type' for $what"
+    set wmin [dict get $device $type wmin]
+    set lmin [dict get $device $type lmin]
+    amret::require [expr {$w >= $wmin - 1e-9}] \
+        "$what width $w um is under the $type minimum of $wmin um"
+    amret::require [expr {$l >= $lmin - 1e-9}] \
+        "$what length $l um is under the $type minimum of $lmin um"
+}
+
+proc amret::onGrid {name value} {
+    set steps [expr {$value / 0.005}]
+    amret::require [expr {abs($steps - round($steps)) < 1e-6}] \
+        "$name $value um is off the 0.005 um grid"
+}
+
+# Transmission gate
+
+proc amret::tgate_defaults {} {
+    return {wn 0.84 wp 1.68 l 0.15 dummies both ring 0.41 clearance 0.30}
+}
+
+proc amret::tgate_check {parameters} {
+    variable ringWidthMin
+    variable ringClearanceMin
+    set p [dict merge [amret::tgate_defaults] $parameters]
+    foreach key [dict keys $parameters] {
+        amret::require [dict exists [amret::tgate_defaults] $key] "unknown tgate parameter '$key'"
+    }
+    foreach key {wn wp l ring clearance} {
+        amret::number $key [dict get $p $key]
+        amret::onGrid $key [dict get $p $key]
+    }
+    set sides {A B both none}
+    amret::require [expr {[dict get $p dummies] in $sides}] \
+        "unknown dummy side '[dict get $p dummies]', expected one of [join $sides {, }]"
+    amret::checkDevice nfet_01v8 [dict get $p wn] [dict get $p l] "tgate nfet"
+    amret::checkDevice pfet_01v8 [dict get $p wp] [dict get $p l] "tgate pfet"
+    if {[dict get $p dummies] ne "none"} {
+        foreach {key type} {wn nfet_01v8 wp pfet_01v8} {
+            set half [expr {[dict get $p $key] / 2.0}]
+            amret::require [expr {$half >= 0.42 - 1e-9}] \
+                "tgate $type dummy of $half um is narrower than 0.42 um"
+            amret::onGrid "$type dummy width" $half
+        }
+    }
+    amret::checkRing [dict get $p ring] [dict get $p clearance]
+    return $p
+}
+
+# Draw one row of the gate
+#
+# In its own frame the main diffusion runs from y = 0 to w, the A and B
+# buses lie below it with the main gate pad below them, and the dummy gate
+# bus lies above.  The pfet row is the same frame mirrored and moved up.
+# The result gives, for each wire, the y range of its via in the cell.
+
+proc amret::tgateRow {diff w l dummies lines shift flip} {
+    variable contact
+    variable contactGate
+    variable diffEnclosure
+    variable islandGap
+    set length [expr {2 * ($diffEnclosure + $contact + $contactGate) + $l}]
+    set pitch [expr {$length + $islandGap}]
+    set half [expr {$w / 2.0}]
+    lassign [dict get {ndiff {ndiff ndiffc} pdiff {pdiff pdiffc}} $diff] diffLayer contactLayer
+
+    # Place the islands
+    set islands [list [list 0 $w main]]
+    if {$dummies in {A both}} {
+        lappend islands [list [expr {-$pitch}] $half A]
+    }
+    if {$dummies in {B both}} {
+        lappend islands [list $pitch $half B]
+    }
+
+    set busBottom -0.40
+    set busTop [expr {$busBottom + $contact}]
+    set padBus [expr {$w + 0.21}]
+    set shapes {}
+    set stripes {A {} B {}}
+    set dummyPads {}
+    foreach island $islands {
+        lassign $island x0 width role
+        lappend shapes [list $diffLayer $x0 0 [expr {$x0 + $length}] $width]
+        set left [expr {$x0 + $diffEnclosure}]
+        set gate [expr {$left + $contact + $contactGate}]
+        set right [expr {$gate + $l + $contactGate}]
+
+        # Contacts and their stripes down to the buses
+        set leftNet [expr {$role eq "B" ? "B" : "A"}]
+        set rightNet [expr {$role eq "A" ? "A" : "B"}]
+        foreach {x net} [list $left $leftNet $right $rightNet] {
+            lappend shapes [list $contactLayer $x $diffEnclosure [expr {$x + $contact}] \
+                [expr {$width - $diffEnclosure}]]
+            lappend shapes [list locali $x $busBottom [expr {$x + $contact}] [expr {$width + 0.02}]]
+            dict lappend stripes $net $x
+        }
+
+        # Gate poly and its contact pad
+        set center [expr {$gate + $l / 2.0}]
+        set padHalf [expr {max(0.165, $l / 2.0)}]
+        if {$role eq "main"} {
+            set padTop -0.57
+            lappend shapes [list poly $gate $padTop [expr {$gate + $l}] [expr {$width + 0.13}]]
+            lappend shapes [list poly [expr {$center - $padHalf}] [expr {$padTop - 0.33}] \
+                [expr {$center + $padHalf}] $padTop]
+            set gateContact [expr {$padTop - 0.25}]
+            lappend shapes [list polycont [expr {$center - 0.085}] $gateContact \
+                [expr {$center + 0.085}] [expr {$gateContact + $contact}]]
+            set mainPad [list [expr {$center - $padHalf}] [expr {$center + $padHalf}]]
+        } else {
+            lappend shapes [list poly $gate -0.13 [expr {$gate + $l}] [expr {$padBus - 0.08}]]
+            lappend shapes [list poly [expr {$center - $padHalf}] [expr {$padBus - 0.08}] \
+                [expr {$center + $padHalf}] [expr {$padBus + 0.25}]]
+            lappend shapes [list polycont [expr {$center - 0.085}] $padBus \
+                [expr {$center + 0.085}] [expr {$padBus + $contact}]]
+            lappend dummyPads [expr {$center - $padHalf}] [expr {$center + $padHalf}]
+        }
+    }
+
+    # Run each bus out to its wire and drop a via there
+    set buses [list A [dict get $stripes A] $busBottom B [dict get $stripes B] $busBottom \
+        gate $mainPad $gateContact]
+    if {[llength $dummyPads]} {
+        lappend buses dummy $dummyPads $padBus
+    }
+    set vias {}
+    foreach {net xs y} $buses {
+        set line [dict get $lines $net]
+        set width [expr {$net in {A B} ? $contact : 0}]
+        set low [expr {min([tcl::mathfunc::min {*}$xs], [lindex $line 0] - 0.03)}]
+        set high [expr {max([tcl::mathfunc::max {*}$xs] + $width, [lindex $line 1] + 0.03)}]
+        lappend shapes [list locali $low $y $high [expr {$y + $contact}]]
+        lappend shapes [list viali [expr {[lindex $line 0] + 0.03}] $y \
+            [expr {[lindex $line 1] - 0.03}] [expr {$y + $contact}]]
+        dict set vias $net [list $y [expr {$y + $contact}]]
+    }
+
+    # Paint in the cell's frame
+    set bound {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$flip} {
+            lassign [list [expr {$shift - $y2}] [expr {$shift - $y1}]] y1 y2
+        }
+        amret::rect $layer $x1 $y1 $x2 $y2
+        set bound [amret::union $bound [list $x1 $y1 $x2 $y2]]
+    }
+    if {$flip} {
+        dict for {net range} $vias {
+            lassign $range y1 y2
+            dict set vias $net [list [expr {$shift - $y2}] [expr {$shift - $y1}]]
+        }
+    }
+    dict set vias bound $bound
+    return $vias
+}
+
+proc amret::tgate_draw {parameters} {
+    variable contact
+    variable contactGate
+    variable diffEnclosure
+    variable wire
+    variable wireGap
+    set p [amret::tgate_check $parameters]
+
+    # Place the four vertical wires around the main gates
+    set l [dict get $p l]
+    set gate [expr {$diffEnclosure + $contact + $contactGate}]
+    set gateEnd [expr {$gate + $l}]
+    set ckLine [list [expr {$gate - 0.17 - $wire}] [expr {$gate - 0.17}]]
+    set ckbLine [list [expr {$gateEnd + 0.17}] [expr {$gateEnd + 0.17 + $wire}]]
+    set aLine [list [expr {[lindex $ckLine 0] - $wireGap - $wire}] \
+        [expr {[lindex $ckLine 0] - $wireGap}]]
+    set bLine [list [expr {[lindex $ckbLine 1] + $wireGap}] \
+        [expr {[lindex $ckbLine 1] + $wireGap + $wire}]]
+
+    # Draw the nfet row inside its substrate ring
+    set nVias [amret::tgateRow ndiff [dict get $p wn] $l [dict get $p dummies] \
+        [dict create A $aLine B $bLine gate $ckLine dummy $ckbLine] 0 0]
+    set nBox [amret::grow [dict get $nVias bound] 0.06]
+    set ring [dict get $p ring]
+    set clearance [dict get $p clearance]
+    set nRing [amret::guard_draw [dict create kind p around $nBox width $ring clearance $clearance]]
+
+    # Draw the pfet row mirrored above it, inside its well ring
+    set wp [dict get $p wp]
+    set pDepth [expr {$wp + 0.21 + 0.25 + 0.06}]
+    set pGap [expr {$clearance + $ring + 0.18 + 0.27}]
+    set shift [expr {[lindex $nRing 3] + $pGap + $pDepth}]
+    set pVias [amret::tgateRow pdiff $wp $l [dict get $p dummies] \
+        [dict create A $aLine B $bLine gate $ckbLine dummy $ckLine] $shift 1]
+    set pBox [amret::grow [dict get $pVias bound] 0.06]
+    set pRing [amret::guard_draw [dict create kind n around $pBox width $ring clearance $clearance]]
+
+    # Join the rows with the vertical wires
+    set middle [expr {([lindex $nRing 3] + [lindex $pRing 1]) / 2.0}]
+    set index 1
+    foreach {name line nNet pNet} [list A $aLine A A B $bLine B B \
+            CK $ckLine gate dummy CKB $ckbLine dummy gate] {
+        set ys [list $middle]
+        foreach vias [list $nVias $pVias] net [list $nNet $pNet] {
+            if {[dict exists $vias $net]} {
+                lappend ys {*}[dict get $vias $net]
+            }
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.06}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.06}]
+        lassign $line x1 x2
+        amret::rect metal1 $x1 $y1 $x2 $y2
+
+        # Label the port where the wire crosses between the rings
+        amret::pin $name $x1 [expr {$middle - 0.1}] $x2 [expr {$middle + 0.1}] metal1 $index
+        incr index
+    }
+    amret::ringPort VDD $pRing top $ring $index
+    amret::ringPort VSS $nRing bottom $ring [incr index]
+    return [amret::union $nRing $pRing]
+}
+
+proc amret::pin {name x1 y1 x2 y2 layer index} {
+    box values [amret::um $x1] [amret::um $y1] [amret::um $x2] [amret::um $y2]
+    magic::label $name c $layer
+    port make $index
+}
+
+# Put a metal strap with vias on one edge of a ring and label it
+
+proc amret::ringPort {name outer edge width index} {
+    lassign $outer x1 y1 x2 y2
+    if {$edge eq "bottom"} {
+        set center [expr {$y1 + $width / 2.0}]
+    } else {
+        set center [expr {$y2 - $width / 2.0}]
+    }
+    amret::rect viali [expr {$x1 + 0.1}] [expr {$center - 0.085}] \
+        [expr {$x2 - 0.1}] [expr {$center + 0.085}]
+    amret::rect metal1 [expr {$x1 + 0.04}] [expr {$center - 0.115}] \
+        [expr {$x2 - 0.04}] [expr {$center + 0.115}]
+    amret::pin $name [expr {$x1 + 0.04}] [expr {$center - 0.115}] \
+        [expr {$x2 - 0.04}] [expr {$center + 0.115}] metal1 $index
+}
+
+# Guard ring
+
+proc amret::guard_defaults {} {
+    return {kind p around {0 0 1 1} width 0.41 clearance 0.30}
+}
+
+proc amret::checkRing {width clearance} {
+    variable ringWidthMin
+    variable ringClearanceMin
+    amret::require [expr {$width >= $ringWidthMin - 1e-9}] \
+        "ring width $width um is under the minimum of $ringWidthMin um"
+    amret::require [expr {$clearance >= $ringClearanceMin - 1e-9}] \
+        "ring clearance $clearance um is under the minimum of $ringClearanceMin um"
+}
+
+proc amret::guard_check {parameters} {
+    set p [dict merge [amret::guard_defaults] $parameters]
+    foreach key [dict keys $parameters] {
+        amret::require [dict exists [amret::guard_defaults] $key] "unknown guard parameter '$key'"
+    }
+    set kinds {p n}
+    amret::require [expr {[dict get $p kind] in $kinds}] \
+        "unknown ring kind '[dict get $p kind]', expected p (substrate, VSS) or n (well, VDD)"
+    foreach key {width clearance} {
+        amret::number $key [dict get $p $key]
+        amret::onGrid $key [dict get $p $key]
+    }
+    set around [dict get $p around]
+    amret::require [expr {[llength $around] == 4}] \
+        "guard needs a box of four numbers to surround, not '$around'"
+    foreach value $around {
+        amret::number "box corner" $value
+    }
+    lassign $around x1 y1 x2 y2
+    amret::require [expr {$x2 > $x1 && $y2 > $y1}] "guard box '$around' is empty"
+    amret::checkRing [dict get $p width] [dict get $p clearance]
+    return $p
+}
+
+proc amret::guard_draw {parameters} {
+    variable contact
+    set p [amret::guard_check $parameters]
+    set width [dict get $p width]
+    set inner [amret::grow [dict get $p around] [dict get $p clearance]]
+    set outer [amret::grow $inner $width]
+    lassign [dict get {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}} [dict get $p kind]] \
+        tapLayer contactLayer
+
+    # Well under the whole ring and its contents
+    if {[dict get $p kind] eq "n"} {
+        amret::rect nwell {*}[amret::grow $outer 0.18]
+    }
+
+    # Tap, contacts and local interconnect on each side
+    lassign $outer x1 y1 x2 y2
+    lassign $inner u1 v1 u2 v2
+    set margin [expr {($width - $contact) / 2.0}]
+    foreach side [list [list $x1 $y1 $x2 $v1] [list $x1 $v2 $x2 $y2] \
+            [list $x1 $y1 $u1 $y2] [list $u2 $y1 $x2 $y2]] {
+        amret::rect $tapLayer {*}$side
+        amret::rect locali {*}$side
+        amret::rect $contactLayer {*}[amret::grow $side [expr {-$margin}]]
+    }
+    return $outer
+}
+
+# Single device with labelled terminals, for the ring test cells
+
+proc amret::device_draw {type w l} {
+    variable contact
+    variable contactGate
+    variable diffEnclosure
+    amret::checkDevice $type $w $l "device"
+    lassign [dict get {nfet_01v8 {ndiff ndiffc} pfet_01v8 {pdiff pdiffc}} $type] diffLayer contactLayer
+    set left $diffEnclosure
+    set gate [expr {$left + $contact + $contactGate}]
+    set right [expr {$gate + $l + $contactGate}]
+    set length [expr {$right + $contact + $diffEnclosure}]
+
+    # Diffusion, gate and pad
+    amret::rect $diffLayer 0 0 $length $w
+    amret::rect poly $gate -0.57 [expr {$gate + $l}] [expr {$w + 0.13}]
+    set center [expr {$gate + $l / 2.0}]
+    set padHalf [expr {max(0.165, $l / 2.0)}]
+    amret::rect poly [expr {$center - $padHalf}] -0.90 [expr {$center + $padHalf}] -0.57
+    amret::rect polycont [expr {$center - 0.085}] -0.82 [expr {$center + 0.085}] -0.65
+    amret::rect locali [expr {$center - $padHalf}] -0.82 [expr {$center + $padHalf}] -0.65
+    amret::rect viali [expr {$center - 0.085}] -0.82 [expr {$center + 0.085}] -0.65
+    amret::rect metal1 [expr {$center - 0.115}] -0.96 [expr {$center + 0.115}] -0.59
+    amret::pin G [expr {$center - 0.115}] -0.96 [expr {$center + 0.115}] -0.59 metal1 2
+
+    # Source and drain contacts up to metal
+    foreach {x name index} [list $left D 1 $right S 3] {
+        set top [expr {$w - $diffEnclosure}]
+        amret::rect $contactLayer $x $diffEnclosure [expr {$x + $contact}] $top
+        amret::rect locali $x [expr {$diffEnclosure - 0.08}] [expr {$x + $contact}] [expr {$top + 0.08}]
+        amret::rect viali $x $diffEnclosure [expr {$x + $contact}] $top
+        amret::rect metal1 [expr {$x - 0.03}] 0 [expr {$x + $contact + 0.03}] $w
+        amret::pin $name [expr {$x - 0.03}] 0 [expr {$x + $contact + 0.03}] $w metal1 $index
+    }
+    return [list [expr {min(0, $center - $padHalf)}] -0.96 $length [expr {$w + 0.13}]]
+}
+
+# Ring test cell: one device inside one ring
+
+proc amret::ringcell_draw {kind type w l} {
+    set bound [amret::device_draw $type $w $l]
+    set outer [amret::guard_draw [dict create kind $kind around [amret::grow $bound 0.06]]]
+    set supply [dict get {p VSS n VDD} $kind]
+    amret::ringPort $supply $outer bottom [dict get [amret::guard_defaults] width] 4
+    return $outer
+}

@@ -1,0 +1,1 @@
+package ifneeded amret 0.1 [list source [file join $dir amret.tcl]]
