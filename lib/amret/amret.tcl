@@ -373,11 +373,23 @@ proc amret::guard_draw {parameters} {
     lassign $outer x1 y1 x2 y2
     lassign $inner u1 v1 u2 v2
     set margin [expr {($width - $contact) / 2.0}]
-    foreach side [list [list $x1 $y1 $x2 $v1] [list $x1 $v2 $x2 $y2] \
-            [list $x1 $y1 $u1 $y2] [list $u2 $y1 $x2 $y2]] {
+    set end [expr {max($margin, 0.12)}]
+
+    # Keep the side contacts apart from the corners, which licon.7 needs
+    # for a ring narrower than 0.41 um
+    foreach side [list [list $x1 $y1 $x2 $v1] [list $x1 $v2 $x2 $y2]] {
+        lassign $side s1 t1 s2 t2
         amret::rect $tapLayer {*}$side
         amret::rect locali {*}$side
-        amret::rect $contactLayer {*}[amret::grow $side [expr {-$margin}]]
+        amret::rect $contactLayer [expr {$s1 + $end}] [expr {$t1 + $margin}] \
+            [expr {$s2 - $end}] [expr {$t2 - $margin}]
+    }
+    foreach side [list [list $x1 $y1 $u1 $y2] [list $u2 $y1 $x2 $y2]] {
+        lassign $side s1 t1 s2 t2
+        amret::rect $tapLayer {*}$side
+        amret::rect locali {*}$side
+        amret::rect $contactLayer [expr {$s1 + $margin}] [expr {$v1 - $margin + 2 * $contact}] \
+            [expr {$s2 - $margin}] [expr {$v2 + $margin - 2 * $contact}]
     }
     return $outer
 }

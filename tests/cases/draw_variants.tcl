@@ -1,0 +1,37 @@
+# Generator variants for the drawing test
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require amret
+units internal
+snap internal
+
+set variants {
+    tgate_smallest {amret::tgate_draw {wn 0.84 wp 0.84 dummies both ring 0.29 clearance 0.30}}
+    tgate_long_b {amret::tgate_draw {wn 2 wp 4 l 0.5 dummies B}}
+    tgate_plain_narrow {amret::tgate_draw {wn 0.42 wp 0.42 dummies none}}
+    guard_p_box {amret::guard_draw {kind p around {0 0 3 2} width 0.29}}
+    guard_n_box {amret::guard_draw {kind n around {0 0 2 5} width 0.5 clearance 0.5}}
+    ring_p_device {amret::ringcell_draw p nfet_01v8 0.42 0.15}
+    ring_n_device {amret::ringcell_draw n pfet_01v8 5 1}
+}
+
+# Draw each variant in its own cell and count Magic DRC errors
+foreach {name body} $variants {
+    drc off
+    load $name -silent
+    if {[catch {eval $body} message]} {
+        puts "variant $name error $message"
+        continue
+    }
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        incr count [llength $boxes]
+        puts "  $name: $why"
+    }
+    puts "variant $name drc $count"
+}
+quit -noprompt

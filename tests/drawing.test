@@ -1,0 +1,36 @@
+# Generator variants drawn in Magic
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+set work [file join $root build tests drawing]
+file mkdir $work
+
+# Draw every variant in one Magic run
+puts "drawing generator variants in Magic"
+set results {}
+set output ""
+set status [catch {
+    cd $work
+    set output [exec magic -dnull -noconsole -rcfile $rcfile \
+        [file join $root tests cases draw_variants.tcl] 2>@1]
+} message]
+foreach line [split $output \n] {
+    if {[regexp {^variant (\S+) (.*)$} $line -> name rest]} {
+        dict set results $name $rest
+        puts "  $name: $rest"
+    }
+}
+
+test drawing-ran {Magic ran the variants script} {
+    list $status [dict size $results]
+} {0 7}
+foreach name {tgate_smallest tgate_long_b tgate_plain_narrow guard_p_box guard_n_box ring_p_device ring_n_device} {
+    test drawing-$name "variant $name is clean in Magic DRC" {
+        expr {[dict exists $results $name] ? [dict get $results $name] : "missing"}
+    } {drc 0}
+}
+
+cleanupTests
