@@ -1,0 +1,83 @@
+# AMRET
+
+AMRET, the Analog Matched Replica-Element Toolkit, is a Tcl library of Magic layout generators for matched analog primitives on SKY130 (sky130A), and the switched-capacitor CDS precision op-amp that is built from them. Every primitive size that the op-amp uses is also built as a cell of its own, with a hand-written SPICE netlist, and signed off on its own.
+
+The generators run inside Magic as the Tcl package `amret` in lib/amret. The transmission gate and the guard rings are built now. The capacitor array, the matched pairs and mirrors, the clock generator and the op-amp follow, and signoff/pending lists every part of the specification that is still open.
+
+## Setting up
+
+You need these tools on your PATH, and the sky130A PDK under `$PDK_ROOT` (default /opt/pdk):
+
+| Tool | Used for |
+|---|---|
+| Magic | drawing the layouts, DRC, extraction |
+| Netgen | LVS |
+| ngspice | benches and characterisation |
+| KLayout | the kit's DRC deck |
+| OpenVAF | the Verilog-A model |
+| xschem | the op-amp symbol |
+| tclsh with tcllib | the test runner and the generators' own tests |
+| signoff | the project's sign-off command, installed on the machine |
+
+Two commands do everything:
+
+```
+make          # builds every layout, GDS and netlist from source into build/
+make test     # runs the own tests, then signoff run signoff/amret.toml
+```
+
+`make test` prints signoff/pending at its end. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make clean` removes build/. `make amret_tgate_s` builds one cell.
+
+## Using the generators
+
+Load the package in Magic with the sky130A technology, then call a generator in the cell that you edit. Each generator has a defaults, a check and a draw procedure, in the manner of the PDK's device generators. The check refuses illegal parameters with an error that names the limit.
+
+```
+lappend auto_path /path/to/amret/lib
+package require amret
+amret::tgate_draw {wn 0.84 wp 1.68 l 0.15 dummies A}
+```
+
+### amret::tgate
+
+An nfet_01v8 and a pfet_01v8 in parallel, with half-size dummy switches whose source and drain are shorted to the side that they serve and whose gates are on the opposite clock. The nfets sit in a p+ substrate ring to VSS and the pfets in an n+ well ring to VDD.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| wn, wp | 0.84, 1.68 | nfet and pfet widths (um) |
+| l | 0.15 | gate length of both (um) |
+| dummies | both | side that carries dummies: A, B, both or none |
+| ring, clearance | 0.41, 0.30 | width of each tap ring, and its clearance to the devices (um) |
+
+A width or length under the kit minimum (0.42 um, 0.15 um), a dummy narrower than 0.42 um, a ring under 0.29 um or closer than 0.30 um, and an unknown side are refused. So the smallest gate with dummies has an nfet of 0.84 um / 0.15 um.
+
+| Port | Description |
+|---|---|
+| A, B | the two sides of the switch |
+| CK | nfet gate and dummy pfet gate, high when the switch is closed |
+| CKB | pfet gate and dummy nfet gate |
+| VDD, VSS | well and substrate rings |
+
+### amret::guard
+
+A closed ring of tap with contacts all round, around a box given as `{x1 y1 x2 y2}` in um: kind p is a p+ substrate ring (to VSS), kind n an n+ ring with the n-well under the ring and all that it surrounds (to VDD). Its parameters are kind, around, width (default 0.41 um, at least 0.29 um) and clearance (default 0.30 um, at least 0.30 um). It returns the ring's outer box.
+
+## Cells
+
+| Cell | Contents |
+|---|---|
+| amret_tgate_s | gate of 0.84/0.15 um and 1.68/0.15 um, dummies on both sides |
+| amret_tgate_a | the same gate with dummies on side A only |
+| amret_tgate_n | the same gate without dummies, for the injection bench |
+| amret_guard_p | an nfet of 2/0.5 um in a substrate ring |
+| amret_guard_n | a pfet of 2/0.5 um in a well ring |
+
+Each cell has a build script in layout/ and a netlist in cells/. The build stops when Magic's DRC finds an error. Ports are labelled on metal1 in the top cell.
+
+## Sign-off
+
+signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The benches of the second review of the plan are in signoff/review_benches.toml. doc/design_review.rst is the project's review table of the architecture.
+
+## Tests
+
+`tclsh tests/run.tcl` runs every tests/*.test file in its own tclsh and ends with the line "N passed, N failed, N skipped". A test named in tests/misses.txt with its reason is a listed miss: it is shown and does not fail the run. Inputs written for the tests are in tests/cases/.
