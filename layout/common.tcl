@@ -9,6 +9,9 @@ proc start {name} {
     file mkdir [file join $root build mag] [file join $root build gds]
     drc off
     cd [file join $root build mag]
+
+    # Start from an empty cell, because load would read the last build
+    file delete -force $name.mag
     load $name -silent
     units internal
     snap internal

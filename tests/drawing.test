@@ -33,4 +33,20 @@ foreach name {tgate_smallest tgate_long_b tgate_plain_narrow guard_p_box guard_n
     } {drc 0}
 }
 
+# Build one cell twice and compare the two layouts
+proc buildOnce {name} {
+    global root rcfile
+    exec magic -dnull -noconsole -rcfile $rcfile [file join $root layout $name.tcl] 2>@1
+    set handle [open [file join $root build mag $name.mag]]
+    set text [read $handle]
+    close $handle
+    return [regsub -all -line {^timestamp.*$} $text {}]
+}
+test drawing-rebuild {a second build draws the same cell, not a copy over the first} {
+    puts "building amret_guard_p twice"
+    set first [buildOnce amret_guard_p]
+    set second [buildOnce amret_guard_p]
+    expr {$first eq $second && [string length $first] > 100}
+} 1
+
 cleanupTests

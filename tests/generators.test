@@ -78,6 +78,9 @@ test ring-kind-unknown {an unknown ring kind is refused} {
 test ring-box-garbled {a box of three numbers is refused} {
     refused {amret::guard_check {around {0 0 1}}} "*box of four numbers*"
 } refused
+test ring-around-cell {a ring around the edit cell is legal} {
+    dict get [amret::guard_check {around cell}] around
+} cell
 test ring-box-empty {an empty box is refused} {
     refused {amret::guard_check {around {1 0 1 2}}} "*is empty*"
 } refused

@@ -318,6 +318,24 @@ proc amret::ringPort {name outer edge width index} {
 
 # Guard ring
 
+# Read the bounding box of everything in the edit cell, in um
+proc amret::cellBox {} {
+    set saved [lindex [units] 0]
+    units internal
+    select top cell
+    set box [box values]
+    select clear
+    units $saved
+    set scale [cif scale out]
+    set result {}
+    foreach value $box {
+        lappend result [expr {round($value * $scale / 0.005) * 0.005}]
+    }
+    lassign $result x1 y1 x2 y2
+    amret::require [expr {$x2 > $x1 && $y2 > $y1}] "guard found nothing in the edit cell to surround"
+    return $result
+}
+
 proc amret::guard_defaults {} {
     return {kind p around {0 0 1 1} width 0.41 clearance 0.30}
 }
@@ -344,8 +362,11 @@ proc amret::guard_check {parameters} {
         amret::onGrid $key [dict get $p $key]
     }
     set around [dict get $p around]
+    if {$around eq "cell"} {
+        return $p
+    }
     amret::require [expr {[llength $around] == 4}] \
-        "guard needs a box of four numbers to surround, not '$around'"
+        "guard needs a box of four numbers or the word cell to surround, not '$around'"
     foreach value $around {
         amret::number "box corner" $value
     }
@@ -358,6 +379,9 @@ proc amret::guard_check {parameters} {
 proc amret::guard_draw {parameters} {
     variable contact
     set p [amret::guard_check $parameters]
+    if {[dict get $p around] eq "cell"} {
+        dict set p around [amret::cellBox]
+    }
     set width [dict get $p width]
     set inner [amret::grow [dict get $p around] [dict get $p clearance]]
     set outer [amret::grow $inner $width]
@@ -434,8 +458,8 @@ proc amret::device_draw {type w l} {
 # Ring test cell: one device inside one ring
 
 proc amret::ringcell_draw {kind type w l} {
-    set bound [amret::device_draw $type $w $l]
-    set outer [amret::guard_draw [dict create kind $kind around [amret::grow $bound 0.06]]]
+    amret::device_draw $type $w $l
+    set outer [amret::guard_draw [dict create kind $kind around cell]]
     set supply [dict get {p VSS n VDD} $kind]
     amret::ringPort $supply $outer bottom [dict get [amret::guard_defaults] width] 4
     return $outer
