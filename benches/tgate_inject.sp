@@ -2,9 +2,12 @@
 
 .param low=0.6 high=1.2 bias=0.9
 
+* Tighten the tolerances, because the charges read here are fractions of a femtocoulomb. The default chgtol of 1e-14 C lets the edge through in a few coarse steps, and the default gmin drains about 2 pA from each gate-side node.
+.options chgtol=1e-18 reltol=1e-5 gmin=1e-15
+
 * Supply and clocks
 Vdd vdd 0 {vdd}
-* Open every gate on one edge at 1 ns, CK falling while CKB rises over 100 ps, as the clock generator aligns them; the gates start closed in the operating point, so only the opening edge moves charge.
+* Open the gates at 1 ns (CK falling while CKB rises, both over 100 ps), because only the opening edge leaves charge behind, and a gate that starts closed in the operating point gives its capacitor the level exactly.
 Vck ck 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 Vckb ckb 0 pwl(0 0 1n 0 1.1n {vdd})
 
@@ -20,13 +23,13 @@ Rout source b 3k
 Cload b 0 5p
 .ends
 
-* Sampling capacitor, other plate held
+* Sampling capacitor, other plate held (S6 opens after S1 and S2)
 .subckt held top plate
 Csample top plate 2.5p
 Vplate plate 0 {bias}
 .ends
 
-* Sampling capacitor, other plate floating
+* Sampling capacitor, other plate floating (S6 opens first)
 .subckt floating top plate
 Csample top plate 2.5p
 Cstray plate 0 50f
@@ -114,8 +117,8 @@ xdrive_none_rc_floating_high b_none_rc_floating_high rc level={high}
 xcap_none_rc_floating_high top_none_rc_floating_high plate_none_rc_floating_high floating
 
 .control
-* Run 100 ns past the edge, nearly seven time constants of the rc drive
-tran 10p 101n
+* Read five time constants of the rc drive after the edge
+tran 100p 76n
 
 * Print the charge left at each level and its change, in fC
 let last = length(time) - 1

@@ -1,0 +1,227 @@
+# Gate injection against the channel-charge estimate
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set caseDir [file join $root tests cases]
+set runDir [file join $root build tests inject]
+
+# A 30 % tolerance catches a factor of 2 either way and leaves room for the even split of channel charge, which holds only roughly at 100 ps edges.
+set tolerance 0.30
+
+set libraryLine ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+set numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc readFile {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc writeFile {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Read one "name = number" figure
+proc readFigure {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=(.*)\$" $line -> value]} {
+            lappend values [string trim $value]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "figure $name is missing"
+    }
+    if {[llength $values] > 1} {
+        error "figure $name is printed [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![regexp $::numberPattern $value]} {
+        error "figure $name is not a number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+# Read a model parameter from showmod output
+proc readModelParameter {text instance parameter} {
+    set current ""
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*model\s+([^:\s]+):} $line -> current]} {
+            continue
+        }
+        if {$current eq $instance && [regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> name value]
+                && $name eq $parameter} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        error "model parameter $parameter of $instance is missing"
+    }
+    set value [lindex $values 0]
+    if {![regexp $::numberPattern $value]} {
+        error "model parameter $parameter of $instance is not a number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+# Estimate the charge left on side A, in fC
+proc estimateCharge {text} {
+    set epsilon0 8.8541878e-12
+    set charge 0.0
+    set parts {}
+    foreach {device instance sign} {nfet xgate.xmn -1 pfet xgate.xmp 1} {
+        set width [readFigure $text ${device}_weff]
+        set length [readFigure $text ${device}_leff]
+        set vgs [readFigure $text ${device}_vgs]
+        set vth [readFigure $text ${device}_vth]
+        set toxe [readModelParameter $text $instance toxe]
+        set epsrox [readModelParameter $text $instance epsrox]
+        set cox [expr {$epsrox * $epsilon0 / $toxe}]
+        set overdrive [expr {max(0.0, $vgs - $vth)}]
+        set half [expr {$sign * 0.5 * $width * $length * $cox * $overdrive * 1e15}]
+        dict set parts $device $half
+        set charge [expr {$charge + $half}]
+    }
+    return [list $charge $parts]
+}
+
+proc withinTolerance {simulated estimate tolerance} {
+    foreach value [list $simulated $estimate $tolerance] {
+        if {![regexp $::numberPattern $value]} {
+            error "not a number: '$value'"
+        }
+    }
+    if {$estimate == 0} {
+        error "an estimate of zero has no relative tolerance"
+    }
+    return [expr {abs($simulated - $estimate) <= $tolerance * abs($estimate)}]
+}
+
+# Run ngspice in the run folder on one thread
+proc runNgspice {deck} {
+    set log [file rootname $deck].log
+    file delete $log
+    writeFile [file join [file dirname $deck] .spiceinit] "set num_threads=1\n"
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec -ignorestderr ngspice -b -o $log $deck} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: $message"
+    }
+    if {![file exists $log]} {
+        error "ngspice wrote no log for $deck"
+    }
+    return [readFile $log]
+}
+
+proc benchDeck {root} {
+    set text "* Injection bench at tt\n"
+    append text $::libraryLine
+    foreach cell {amret_tgate_n amret_tgate_a amret_tgate_s} {
+        append text ".include [file join $root cells $cell.spice]\n"
+    }
+    append text ".param vdd=1.8\n.temp 27\n"
+    append text ".include [file join $root benches tgate_inject.sp]\n"
+    return $text
+}
+
+proc operatingPointDeck {root} {
+    set text "* Closed gate at 0.6 V\n"
+    append text $::libraryLine
+    append text ".include [file join $root cells amret_tgate_n.spice]\n"
+    append text {.param vdd=1.8
+.temp 27
+Vdd vdd 0 {vdd}
+Vlevel a 0 0.6
+xgate a a vdd 0 vdd 0 amret_tgate_n
+
+.control
+op
+foreach parameter vgs vth weff leff
+  let value = @m.xgate.xmn.msky130_fd_pr__nfet_01v8[$parameter]
+  echo "nfet_$parameter = $&value"
+  let value = @m.xgate.xmp.msky130_fd_pr__pfet_01v8[$parameter]
+  echo "pfet_$parameter = $&value"
+end
+showmod m.xgate.xmn.msky130_fd_pr__nfet_01v8 : toxe epsrox
+showmod m.xgate.xmp.msky130_fd_pr__pfet_01v8 : toxe epsrox
+.endc
+
+.end
+}
+    return $text
+}
+
+test inject-read-figure {a figure is read from bench output} -body {
+    puts "reading a figure from a bench log"
+    readFigure [readFile [file join $caseDir inject_good.txt]] none_ideal_held_low
+} -result -0.340105
+
+test inject-missing-figure {a bench log without the figure is an error} -body {
+    puts "reading a bench log that stops before its figures"
+    readFigure [readFile [file join $caseDir inject_missing.txt]] none_ideal_held_low
+} -returnCodes error -result "figure none_ideal_held_low is missing"
+
+test inject-garbled-figure {a figure that is not a number is an error} -body {
+    puts "reading a bench log with an empty figure"
+    readFigure [readFile [file join $caseDir inject_garbled.txt]] none_ideal_held_low
+} -returnCodes error -result "figure none_ideal_held_low is not a number: ''"
+
+test inject-missing-model {an operating point without toxe is an error} -body {
+    puts "estimating from an operating point without the model parameters"
+    estimateCharge [readFile [file join $caseDir inject_op_missing.txt]]
+} -returnCodes error -result "model parameter toxe of xgate.xmn is missing"
+
+test inject-estimate {the estimate follows W L Cox (Vgs - Vth) with the sign of each carrier} -body {
+    puts "estimating from a written operating point"
+    lassign [estimateCharge [readFile [file join $caseDir inject_op.txt]]] charge parts
+    format "%.4f %.4f %.4f" $charge [dict get $parts nfet] [dict get $parts pfet]
+} -result "-0.1000 -0.2000 0.1000"
+
+test inject-past-high {a value just past the tolerance above the estimate fails} -body {
+    puts "comparing -0.2 fC against 1.301 times it"
+    withinTolerance [expr {-0.2 * (1 + $tolerance + 0.001)}] -0.2 $tolerance
+} -result 0
+
+test inject-past-low {a value just past the tolerance below the estimate fails} -body {
+    puts "comparing -0.2 fC against 0.699 times it"
+    withinTolerance [expr {-0.2 * (1 - $tolerance - 0.001)}] -0.2 $tolerance
+} -result 0
+
+test inject-inside {values just inside the tolerance pass} -body {
+    puts "comparing -0.2 fC against 1.299 and 0.701 times it"
+    list [withinTolerance [expr {-0.2 * (1 + $tolerance - 0.001)}] -0.2 $tolerance] \
+        [withinTolerance [expr {-0.2 * (1 - $tolerance + 0.001)}] -0.2 $tolerance]
+} -result {1 1}
+
+test inject-garbled-value {a comparison of a value that is not a number is an error} -body {
+    puts "comparing an empty value"
+    withinTolerance "" -0.2 $tolerance
+} -returnCodes error -result "not a number: ''"
+
+test inject-hand-calculation {the bare gate at tt leaves the estimated charge at 0.6 V} -body {
+    file mkdir $runDir
+
+    puts "running the injection bench at tt in $runDir"
+    set benchPath [file join $runDir inject.sp]
+    writeFile $benchPath [benchDeck $root]
+    set simulated [readFigure [runNgspice $benchPath] none_ideal_held_low]
+
+    puts "running the operating point of the closed gate at 0.6 V"
+    set pointPath [file join $runDir point.sp]
+    writeFile $pointPath [operatingPointDeck $root]
+    lassign [estimateCharge [runNgspice $pointPath]] estimate parts
+
+    puts [format "simulated %.4f fC, estimated %.4f fC (nfet %.4f, pfet %.4f), ratio %.2f" \
+        $simulated $estimate [dict get $parts nfet] [dict get $parts pfet] [expr {$simulated / $estimate}]]
+    withinTolerance $simulated $estimate $tolerance
+} -result 1
+
+cleanupTests
