@@ -124,9 +124,10 @@ proc amret::tgate_check {parameters} {
 
 # Draw one row of the gate
 #
-# In its own frame the main diffusion runs from y = 0 to w, the A and B
-# buses lie below it with the main gate pad below them, and the dummy gate
-# bus lies above.  The pfet row is the same frame mirrored and moved up.
+# In its own frame the main diffusion runs from y = 0 to w, with the A and
+# B buses below it and every gate pad above it.  The dummies end at y = w.  The pfet row is the same
+# frame mirrored and moved up, so that the gate pads of both rows face each
+# other and the clock wiring stays between the rows, away from A and B.
 # The result gives, for each wire, the y range of its via in the cell.
 
 proc amret::tgateRow {diff w l dummies lines shift flip} {
@@ -149,14 +150,16 @@ proc amret::tgateRow {diff w l dummies lines shift flip} {
     }
 
     set busBottom -0.40
-    set busTop [expr {$busBottom + $contact}]
-    set padBus [expr {$w + 0.21}]
+    set padBottom [expr {$w + 0.25}]
+    set padTop [expr {$padBottom + $contact}]
+    set dummyBus [expr {$padTop + 0.17}]
     set shapes {}
     set stripes {A {} B {}}
     set dummyPads {}
     foreach island $islands {
         lassign $island x0 width role
-        lappend shapes [list $diffLayer $x0 0 [expr {$x0 + $length}] $width]
+        set bottom [expr {$w - $width}]
+        lappend shapes [list $diffLayer $x0 $bottom [expr {$x0 + $length}] $w]
         set left [expr {$x0 + $diffEnclosure}]
         set gate [expr {$left + $contact + $contactGate}]
         set right [expr {$gate + $l + $contactGate}]
@@ -165,49 +168,51 @@ proc amret::tgateRow {diff w l dummies lines shift flip} {
         set leftNet [expr {$role eq "B" ? "B" : "A"}]
         set rightNet [expr {$role eq "A" ? "A" : "B"}]
         foreach {x net} [list $left $leftNet $right $rightNet] {
-            lappend shapes [list $contactLayer $x $diffEnclosure [expr {$x + $contact}] \
-                [expr {$width - $diffEnclosure}]]
-            lappend shapes [list locali $x $busBottom [expr {$x + $contact}] [expr {$width + 0.02}]]
+            lappend shapes [list $contactLayer $x [expr {$bottom + $diffEnclosure}] \
+                [expr {$x + $contact}] [expr {$w - $diffEnclosure}]]
+            lappend shapes [list locali $x $busBottom [expr {$x + $contact}] [expr {$w + 0.02}]]
             dict lappend stripes $net $x
         }
 
-        # Gate poly and its contact pad
+        # Gate poly up to its pad
+        #
+        # Every island ends at the pad side, so that each gate reaches its
+        # pad over the same short length of field poly, which couples to the
+        # stripes beside it.
         set center [expr {$gate + $l / 2.0}]
         set padHalf [expr {max(0.165, $l / 2.0)}]
+        lappend shapes [list poly $gate [expr {$bottom - 0.13}] [expr {$gate + $l}] [expr {$w + 0.13}]]
+        lappend shapes [list poly [expr {$center - $padHalf}] [expr {$w + 0.13}] \
+            [expr {$center + $padHalf}] [expr {$padTop + 0.08}]]
+        lappend shapes [list polycont [expr {$center - 0.085}] $padBottom \
+            [expr {$center + 0.085}] $padTop]
+        set pad [list [expr {$center - $padHalf}] [expr {$center + $padHalf}]]
         if {$role eq "main"} {
-            set padTop -0.57
-            lappend shapes [list poly $gate $padTop [expr {$gate + $l}] [expr {$width + 0.13}]]
-            lappend shapes [list poly [expr {$center - $padHalf}] [expr {$padTop - 0.33}] \
-                [expr {$center + $padHalf}] $padTop]
-            set gateContact [expr {$padTop - 0.25}]
-            lappend shapes [list polycont [expr {$center - 0.085}] $gateContact \
-                [expr {$center + 0.085}] [expr {$gateContact + $contact}]]
-            set mainPad [list [expr {$center - $padHalf}] [expr {$center + $padHalf}]]
+            set mainPad $pad
         } else {
-            lappend shapes [list poly $gate -0.13 [expr {$gate + $l}] [expr {$padBus - 0.08}]]
-            lappend shapes [list poly [expr {$center - $padHalf}] [expr {$padBus - 0.08}] \
-                [expr {$center + $padHalf}] [expr {$padBus + 0.25}]]
-            lappend shapes [list polycont [expr {$center - 0.085}] $padBus \
-                [expr {$center + 0.085}] [expr {$padBus + $contact}]]
-            lappend dummyPads [expr {$center - $padHalf}] [expr {$center + $padHalf}]
+            lappend shapes [list locali {*}[lindex $pad 0] $padBottom [lindex $pad 1] \
+                [expr {$dummyBus + $contact}]]
+            lappend dummyPads {*}$pad
         }
     }
 
     # Run each bus out to its wire and drop a via there
-    set buses [list A [dict get $stripes A] $busBottom B [dict get $stripes B] $busBottom \
-        gate $mainPad $gateContact]
+    set buses [list A [dict get $stripes A] $busBottom $contact \
+        B [dict get $stripes B] $busBottom $contact gate $mainPad $padBottom 0]
     if {[llength $dummyPads]} {
-        lappend buses dummy $dummyPads $padBus
+        lappend buses dummy $dummyPads $dummyBus 0
     }
     set vias {}
-    foreach {net xs y} $buses {
-        set line [dict get $lines $net]
-        set width [expr {$net in {A B} ? $contact : 0}]
-        set low [expr {min([tcl::mathfunc::min {*}$xs], [lindex $line 0] - 0.03)}]
-        set high [expr {max([tcl::mathfunc::max {*}$xs] + $width, [lindex $line 1] + 0.03)}]
+    foreach {net xs y width} $buses {
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + $width}]
+        foreach line [dict get $lines $net] {
+            set low [expr {min($low, [lindex $line 0])}]
+            set high [expr {max($high, [lindex $line 1])}]
+            lappend shapes [list viali [expr {[lindex $line 0] + 0.03}] $y \
+                [expr {[lindex $line 1] - 0.03}] [expr {$y + $contact}]]
+        }
         lappend shapes [list locali $low $y $high [expr {$y + $contact}]]
-        lappend shapes [list viali [expr {[lindex $line 0] + 0.03}] $y \
-            [expr {[lindex $line 1] - 0.03}] [expr {$y + $contact}]]
         dict set vias $net [list $y [expr {$y + $contact}]]
     }
 
@@ -235,24 +240,40 @@ proc amret::tgate_draw {parameters} {
     variable contact
     variable contactGate
     variable diffEnclosure
+    variable islandGap
     variable wire
     variable wireGap
     set p [amret::tgate_check $parameters]
 
-    # Place the four vertical wires around the main gates
+    # Place the signal wires outside the dummy islands
+    #
+    # They sit where the dummies would be on a side without them too, so
+    # that no side runs beside a clock wire.
     set l [dict get $p l]
-    set gate [expr {$diffEnclosure + $contact + $contactGate}]
-    set gateEnd [expr {$gate + $l}]
-    set ckLine [list [expr {$gate - 0.17 - $wire}] [expr {$gate - 0.17}]]
-    set ckbLine [list [expr {$gateEnd + 0.17}] [expr {$gateEnd + 0.17 + $wire}]]
-    set aLine [list [expr {[lindex $ckLine 0] - $wireGap - $wire}] \
-        [expr {[lindex $ckLine 0] - $wireGap}]]
-    set bLine [list [expr {[lindex $ckbLine 1] + $wireGap}] \
-        [expr {[lindex $ckbLine 1] + $wireGap + $wire}]]
+    set length [expr {2 * ($diffEnclosure + $contact + $contactGate) + $l}]
+    set pitch [expr {$length + $islandGap}]
+    set aLine [list [expr {-$pitch - 0.07 - $wire}] [expr {-$pitch - 0.07}]]
+    set bLine [list [expr {$pitch + $length + 0.07}] [expr {$pitch + $length + 0.07 + $wire}]]
+
+    # Place each clock as a pair of wires, interleaved about the main gates
+    #
+    # Magic couples a wire to stripes several um away, and a side that sees
+    # more of one clock than the other keeps charge that no dummy cancels.
+    # Each clock has one wire either side, and grounded shields outside the
+    # bundle take the coupling of the outer wires (0.090 fF from A to each
+    # clock in amret_tgate_s after extraction).
+    set center [expr {$diffEnclosure + $contact + $contactGate + $l / 2.0}]
+    set inner [expr {$wireGap / 2.0}]
+    set outer [expr {$inner + $wire + $wireGap}]
+    set ckLine [list [expr {$center - $outer - $wire}] [expr {$center - $outer}]]
+    set ckPair [list [expr {$center + $inner}] [expr {$center + $inner + $wire}]]
+    set ckbLine [list [expr {$center - $inner - $wire}] [expr {$center - $inner}]]
+    set ckbPair [list [expr {$center + $outer}] [expr {$center + $outer + $wire}]]
 
     # Draw the nfet row inside its substrate ring
     set nVias [amret::tgateRow ndiff [dict get $p wn] $l [dict get $p dummies] \
-        [dict create A $aLine B $bLine gate $ckLine dummy $ckbLine] 0 0]
+        [dict create A [list $aLine] B [list $bLine] gate [list $ckLine $ckPair] \
+            dummy [list $ckbLine $ckbPair]] 0 0]
     set nBox [amret::grow [dict get $nVias bound] 0.06]
     set ring [dict get $p ring]
     set clearance [dict get $p clearance]
@@ -260,20 +281,22 @@ proc amret::tgate_draw {parameters} {
 
     # Draw the pfet row mirrored above it, inside its well ring
     set wp [dict get $p wp]
-    set pDepth [expr {$wp + 0.21 + 0.25 + 0.06}]
     set pGap [expr {$clearance + $ring + 0.18 + 0.27}]
-    set shift [expr {[lindex $nRing 3] + $pGap + $pDepth}]
+    set shift [expr {[lindex $nRing 3] + $pGap + $wp + 0.25 + 2 * $contact + 0.17 + 0.06}]
     set pVias [amret::tgateRow pdiff $wp $l [dict get $p dummies] \
-        [dict create A $aLine B $bLine gate $ckbLine dummy $ckLine] $shift 1]
+        [dict create A [list $aLine] B [list $bLine] gate [list $ckbLine $ckbPair] \
+            dummy [list $ckLine $ckPair]] $shift 1]
     set pBox [amret::grow [dict get $pVias bound] 0.06]
     set pRing [amret::guard_draw [dict create kind n around $pBox width $ring clearance $clearance]]
 
     # Join the rows with the vertical wires
     set middle [expr {([lindex $nRing 3] + [lindex $pRing 1]) / 2.0}]
     set index 1
+    set spans {}
     foreach {name line nNet pNet} [list A $aLine A A B $bLine B B \
-            CK $ckLine gate dummy CKB $ckbLine dummy gate] {
-        set ys [list $middle]
+            CK $ckLine gate dummy "" $ckPair gate dummy \
+            CKB $ckbLine dummy gate "" $ckbPair dummy gate] {
+        set ys [list [expr {$middle - 0.1}] [expr {$middle + 0.1}]]
         foreach vias [list $nVias $pVias] net [list $nNet $pNet] {
             if {[dict exists $vias $net]} {
                 lappend ys {*}[dict get $vias $net]
@@ -283,11 +306,31 @@ proc amret::tgate_draw {parameters} {
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.06}]
         lassign $line x1 x2
         amret::rect metal1 $x1 $y1 $x2 $y2
+        if {$name ne ""} {
+            dict set spans $name [list $y1 $y2]
+        }
 
         # Label the port where the wire crosses between the rings
-        amret::pin $name $x1 [expr {$middle - 0.1}] $x2 [expr {$middle + 0.1}] metal1 $index
-        incr index
+        if {$name ne ""} {
+            amret::pin $name $x1 [expr {$middle - 0.1}] $x2 [expr {$middle + 0.1}] metal1 $index
+            incr index
+        }
     }
+    # Shield the clock bundle from both sides, tied to the substrate ring
+    set reach [expr {$outer + $wire + $wireGap}]
+    set ys {}
+    foreach name {CK CKB} {
+        lappend ys {*}[dict get $spans $name]
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    set ringMiddle [expr {[lindex $nRing 3] - $ring / 2.0}]
+    foreach x [list [expr {$center - $reach - $wire}] [expr {$center + $reach}]] {
+        amret::rect metal1 $x $y1 [expr {$x + $wire}] $y2
+        amret::rect viali [expr {$x + 0.03}] [expr {$ringMiddle - 0.085}] \
+            [expr {$x + $wire - 0.03}] [expr {$ringMiddle + 0.085}]
+    }
+
     amret::ringPort VDD $pRing top $ring $index
     amret::ringPort VSS $nRing bottom $ring [incr index]
     return [amret::union $nRing $pRing]
