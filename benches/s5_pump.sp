@@ -1,6 +1,6 @@
 S5 charge pump into the output integrator
 
-* supplies and levels
+* supplies
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
@@ -18,57 +18,64 @@ Vmid mid vss {vdd/2}
 Ct vi1 t 1.24p
 Xs4 t vu1 phi2 phi2b vdd vss amret_tgate_a
 Cf vi2 out 1.24p
-Eamp drive mid mid vi2 1000
-Rout drive out 3.6Meg
+E2 drive mid mid vi2 1000
+R2 drive out 2.8Meg
 Cload out vss 5p
 .ends
 
-* S5 with the dummy on vi2 only
+* S5 as planned, dummies on vi2
 Xs5_vi2 vi2_vi2 t_vi2 phi1 phi1b vdd vss amret_tgate_a
-Xloop_vi2 t_vi2 vi2_vi2 out_vi2 phi2 phi2b vdd vss pump_loop
+Xloop_vi2 t_vi2 vi2_vi2 out_vi2_side phi2 phi2b vdd vss pump_loop
 
-* S5 with the dummy on t only
+* S5 with dummies on t
 Xs5_t t_t vi2_t phi1 phi1b vdd vss amret_tgate_a
-Xloop_t t_t vi2_t out_t phi2 phi2b vdd vss pump_loop
+Xloop_t t_t vi2_t out_t_side phi2 phi2b vdd vss pump_loop
 
 * S5 with dummies on both sides
 Xs5_both t_both vi2_both phi1 phi1b vdd vss amret_tgate_s
-Xloop_both t_both vi2_both out_both phi2 phi2b vdd vss pump_loop
+Xloop_both t_both vi2_both out_both_sides phi2 phi2b vdd vss pump_loop
 
 * S5 without dummies
 Xs5_none t_none vi2_none phi1 phi1b vdd vss amret_tgate_n
-Xloop_none t_none vi2_none out_none phi2 phi2b vdd vss pump_loop
+Xloop_none t_none vi2_none out_no_dummy phi2 phi2b vdd vss pump_loop
 
-* S5 as an ideal switch, for the drift of S4 alone
+* S5 as a switch without channel charge, so that only S4 moves charge
 Sideal t_ideal vi2_ideal phi1 vss ideal_switch
-Xloop_ideal t_ideal vi2_ideal out_ideal phi2 phi2b vdd vss pump_loop
+Xloop_ideal t_ideal vi2_ideal out_ideal_switch phi2 phi2b vdd vss pump_loop
 .model ideal_switch sw vt={vdd/2} vh=0 ron=1k roff=1e15
 
-.ic v(vi2_vi2)={vdd/2} v(out_vi2)={vdd/2} v(t_vi2)={vdd/2}
-.ic v(vi2_t)={vdd/2} v(out_t)={vdd/2} v(t_t)={vdd/2}
-.ic v(vi2_both)={vdd/2} v(out_both)={vdd/2} v(t_both)={vdd/2}
-.ic v(vi2_none)={vdd/2} v(out_none)={vdd/2} v(t_none)={vdd/2}
-.ic v(vi2_ideal)={vdd/2} v(out_ideal)={vdd/2} v(t_ideal)={vdd/2}
+* Start t, vi2 and OUT at mid-supply, because no switch is closed at the operating point.
+.ic v(t_vi2)={vdd/2} v(vi2_vi2)={vdd/2} v(out_vi2_side)={vdd/2}
+.ic v(t_t)={vdd/2} v(vi2_t)={vdd/2} v(out_t_side)={vdd/2}
+.ic v(t_both)={vdd/2} v(vi2_both)={vdd/2} v(out_both_sides)={vdd/2}
+.ic v(t_none)={vdd/2} v(vi2_none)={vdd/2} v(out_no_dummy)={vdd/2}
+.ic v(t_ideal)={vdd/2} v(vi2_ideal)={vdd/2} v(out_ideal_switch)={vdd/2}
 
-.options reltol=1e-5 abstol=1e-15 chgtol=1e-19
+* Tighten reltol to resolve a few aC per period.
+.options reltol=1e-6
 
 .control
 * run 10 periods of start-up and 20 measured periods
+echo "s5_pump: 30 clock periods, five S5 variants"
 tran 0.5n 15u 0 0.5n
-linearize v(out_vi2) v(out_t) v(out_both) v(out_none) v(out_ideal)
+linearize v(out_vi2_side) v(out_t_side) v(out_both_sides) v(out_no_dummy) v(out_ideal_switch)
 
-* sample OUT at the end of phi2, when vi2 is isolated and settled
+* Sample OUT at the end of phi2, when vi2 is isolated and settled.
 let first = 9990
 let last = 29990
-let periods = 20
-
-foreach case vi2 t both none ideal
-  let drift = (v(out_$case)[last] - v(out_$case)[first]) / periods
-  let loss = 1.24e-12 * drift * 1e15
-  let offset = loss * 1e-15 / 1.24e-12 * 1e6
-  echo "cf_loss_$case = $&loss"
-  echo "offset_$case = $&offset"
+foreach side vi2_side t_side both_sides no_dummy ideal_switch
+  let loss = 1.24e-12 * (v(out_$side)[last] - v(out_$side)[first]) / 20 * 1e15
+  let offset = loss / 1.24 * 1e3
+  echo "loss_{$side}_fc = $&loss"
+  echo "offset_{$side}_uv = $&offset"
 end
+
+* time constant of the A2 loop, from OUT at 17 ns and 57 ns into phi1
+let settled = v(out_vi2_side)[10490]
+let early = v(out_vi2_side)[10040] - settled
+let late = v(out_vi2_side)[10120] - settled
+let tau = 40 / ln(early / late)
+echo "a2_tau_ns = $&tau"
 .endc
 
 .end

@@ -91,6 +91,22 @@ proc estimateCharge {text} {
     return [list $charge $parts]
 }
 
+# Add the overlap feedthrough on side A, in fC
+proc estimateOverlapCharge {text} {
+    # Take the overlap from the instance's cgdo, because ngspice folds the fringe cf and the bias-dependent cgdl into it, which the model's bare cgdo times the width leaves out.
+    foreach device {nfet pfet} {
+        set overlap($device) [readFigure $text ${device}_cgdo]
+    }
+    set swing [readFigure $text supply]
+    lassign [estimateCharge $text] charge parts
+    foreach {device sign} {nfet -1 pfet 1} {
+        set feedthrough [expr {$sign * $overlap($device) * $swing * 1e15}]
+        dict set parts ${device}_overlap $feedthrough
+        set charge [expr {$charge + $feedthrough}]
+    }
+    return [list $charge $parts]
+}
+
 proc withinTolerance {simulated estimate tolerance} {
     foreach value [list $simulated $estimate $tolerance] {
         if {![regexp $::numberPattern $value]} {
@@ -144,12 +160,14 @@ xgate a a vdd 0 vdd 0 amret_tgate_n
 
 .control
 op
-foreach parameter vgs vth weff leff
+foreach parameter vgs vth weff leff cgdo
   let value = @m.xgate.xmn.msky130_fd_pr__nfet_01v8[$parameter]
   echo "nfet_$parameter = $&value"
   let value = @m.xgate.xmp.msky130_fd_pr__pfet_01v8[$parameter]
   echo "pfet_$parameter = $&value"
 end
+let supply = v(vdd)
+echo "supply = $&supply"
 showmod m.xgate.xmn.msky130_fd_pr__nfet_01v8 : toxe epsrox
 showmod m.xgate.xmp.msky130_fd_pr__pfet_01v8 : toxe epsrox
 .endc
@@ -221,6 +239,54 @@ test inject-hand-calculation {the bare gate at tt leaves the estimated charge at
 
     puts [format "simulated %.4f fC, estimated %.4f fC (nfet %.4f, pfet %.4f), ratio %.2f" \
         $simulated $estimate [dict get $parts nfet] [dict get $parts pfet] [expr {$simulated / $estimate}]]
+    withinTolerance $simulated $estimate $tolerance
+} -result 1
+
+test inject-overlap-estimate {the fuller estimate adds the overlap of each device times the swing} -body {
+    puts "estimating with overlap from a written operating point"
+    lassign [estimateOverlapCharge [readFile [file join $caseDir inject_overlap_op.txt]]] charge parts
+    format "%.4f %.4f %.4f %.4f %.4f" $charge [dict get $parts nfet] [dict get $parts pfet] \
+        [dict get $parts nfet_overlap] [dict get $parts pfet_overlap]
+} -result "-0.2800 -0.2000 0.1000 -0.3600 0.1800"
+
+test inject-overlap-missing {an operating point without the overlap is an error} -body {
+    puts "estimating with overlap from an operating point that does not print cgdo"
+    estimateOverlapCharge [readFile [file join $caseDir inject_overlap_missing.txt]]
+} -returnCodes error -result "figure nfet_cgdo is missing"
+
+test inject-overlap-garbled {an overlap that is not a number is an error} -body {
+    puts "estimating with overlap from an operating point with an empty cgdo"
+    estimateOverlapCharge [readFile [file join $caseDir inject_overlap_garbled.txt]]
+} -returnCodes error -result "figure nfet_cgdo is not a number: ''"
+
+test inject-overlap-past-high {a value just past the tolerance above the fuller estimate fails} -body {
+    puts "comparing the written fuller estimate against 1.301 times it"
+    set estimate [lindex [estimateOverlapCharge [readFile [file join $caseDir inject_overlap_op.txt]]] 0]
+    withinTolerance [expr {$estimate * (1 + $tolerance + 0.001)}] $estimate $tolerance
+} -result 0
+
+test inject-overlap-past-low {a value just past the tolerance below the fuller estimate fails} -body {
+    puts "comparing the written fuller estimate against 0.699 times it"
+    set estimate [lindex [estimateOverlapCharge [readFile [file join $caseDir inject_overlap_op.txt]]] 0]
+    withinTolerance [expr {$estimate * (1 - $tolerance - 0.001)}] $estimate $tolerance
+} -result 0
+
+test inject-overlap-hand-calculation {the bare gate at tt leaves the channel and overlap estimate at 0.6 V} -body {
+    file mkdir $runDir
+
+    puts "running the injection bench at tt in $runDir"
+    set benchPath [file join $runDir inject_overlap.sp]
+    writeFile $benchPath [benchDeck $root]
+    set simulated [readFigure [runNgspice $benchPath] none_ideal_held_low]
+
+    puts "running the operating point of the closed gate at 0.6 V"
+    set pointPath [file join $runDir point_overlap.sp]
+    writeFile $pointPath [operatingPointDeck $root]
+    lassign [estimateOverlapCharge [runNgspice $pointPath]] estimate parts
+
+    puts [format "simulated %.4f fC, estimated %.4f fC (nfet channel %.4f, pfet channel %.4f, nfet overlap %.4f, pfet overlap %.4f), ratio %.2f" \
+        $simulated $estimate [dict get $parts nfet] [dict get $parts pfet] \
+        [dict get $parts nfet_overlap] [dict get $parts pfet_overlap] [expr {$simulated / $estimate}]]
     withinTolerance $simulated $estimate $tolerance
 } -result 1
 

@@ -260,8 +260,7 @@ proc amret::tgate_draw {parameters} {
     # Magic couples a wire to stripes several um away, and a side that sees
     # more of one clock than the other keeps charge that no dummy cancels.
     # Each clock has one wire either side, and grounded shields outside the
-    # bundle take the coupling of the outer wires (0.090 fF from A to each
-    # clock in amret_tgate_s after extraction).
+    # bundle take the coupling of the outer wires.
     set center [expr {$diffEnclosure + $contact + $contactGate + $l / 2.0}]
     set inner [expr {$wireGap / 2.0}]
     set outer [expr {$inner + $wire + $wireGap}]
