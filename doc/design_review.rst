@@ -68,6 +68,44 @@ Findings
      - None yet. Neither phase order keeps the change under 0.01 fC, and the study in Transmission gate nfet to pfet ratio finds no pfet width that meets it at every corner. The phase order and the gate sizes of S1, S2 and S3 stay open until a change passes this bench and the two-level injection run.
      - benches/input_network.sp, rows input_order_* (see below), and benches/tgate_inject.sp (step 1). Not built yet: the dc_gain row on the schematic at every corner (step 6).
 
+Changes to the plan
+-------------------
+
+The cases that held change the plan as follows. Everything else in the architecture stands.
+
+Switch cells
+   S5 is drawn as amret_tgate_s, with dummies on both sides, and the t side of S5 takes full weight in the table of dummy sides. The switches use these cells:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Switch
+        - Cell
+        - Dummies on
+      * - S1, S2
+        - amret_tgate_a
+        - a, c
+      * - S3, S5
+        - amret_tgate_s
+        - both sides
+      * - S4
+        - amret_tgate_a
+        - t
+      * - S6
+        - amret_tgate_a
+        - vi1
+      * - S7
+        - amret_tgate_n
+        - none
+
+   The layout check expects exactly these sides.
+
+Phase order
+   The phase order is chosen by the input-network run (benches/input_network.sp), which models A1, A2 and A3 and holds every switch as its gate cell, not by the single gate opened onto a capacitor. The single-gate run (benches/tgate_inject.sp) stays as the characterisation of the gate at every corner. Until an order and a set of gate sizes keep the input network's change between 0.6 V and 1.2 V under 0.01 fC at vi1, the clock generator stays on the pending list with this reason.
+
+Gate layout
+   The gate pads of the nfet and pfet rows face each other, so that the clock wiring stays between the rows and clear of the A and B stripes. Each clock runs as a pair of wires interleaved about the main gates, with grounded shields outside the bundle. Magic's extraction couples a wire to stripes several um away, and a side that sees more of one clock than of the other keeps a charge that no dummy cancels.
+
 Second review
 -------------
 
