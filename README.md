@@ -76,7 +76,13 @@ Each cell has a build script in layout/ and a netlist in cells/. The build stops
 
 ## Sign-off
 
-signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The benches of the second review of the plan are in signoff/review_benches.toml. doc/design_review.rst is the project's review table of the architecture.
+signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The benches of the second review of the plan are in signoff/review_benches.toml. Stretch rows are measured and printed and gate nothing.
+
+| Document | Contents |
+|---|---|
+| doc/tgate.rst | the transmission gate, its layout and its extracted figures |
+| doc/tgate_ratio.rst | the study of the gate's nfet to pfet ratio |
+| doc/design_review.rst | the project's review table of the architecture, and the changes to the plan |
 
 ## Tests
 
