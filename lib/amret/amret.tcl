@@ -3,8 +3,6 @@
 package provide amret 0.1
 
 namespace eval amret {
-    variable version 0.1
-
     # Kit limits of the thin-oxide devices
     variable device {
         nfet_01v8 {wmin 0.42 lmin 0.15}
@@ -95,8 +93,6 @@ proc amret::tgate_defaults {} {
 }
 
 proc amret::tgate_check {parameters} {
-    variable ringWidthMin
-    variable ringClearanceMin
     set p [dict merge [amret::tgate_defaults] $parameters]
     foreach key [dict keys $parameters] {
         amret::require [dict exists [amret::tgate_defaults] $key] "unknown tgate parameter '$key'"
@@ -124,10 +120,10 @@ proc amret::tgate_check {parameters} {
 
 # Draw one row of the gate
 #
-# In its own frame the main diffusion runs from y = 0 to w, with the A and
-# B buses below it and every gate pad above it.  The dummies end at y = w.  The pfet row is the same
-# frame mirrored and moved up, so that the gate pads of both rows face each
-# other and the clock wiring stays between the rows, away from A and B.
+# In its own frame every diffusion island ends at y = w, with the A and B
+# buses below and every gate pad above.  The pfet row is the same frame
+# mirrored and moved up, so that the gate pads of both rows face each other
+# and the clock wiring stays between the rows, away from A and B.
 # The result gives, for each wire, the y range of its via in the cell.
 
 proc amret::tgateRow {diff w l dummies lines shift flip} {
@@ -175,10 +171,6 @@ proc amret::tgateRow {diff w l dummies lines shift flip} {
         }
 
         # Gate poly up to its pad
-        #
-        # Every island ends at the pad side, so that each gate reaches its
-        # pad over the same short length of field poly, which couples to the
-        # stripes beside it.
         set center [expr {$gate + $l / 2.0}]
         set padHalf [expr {max(0.165, $l / 2.0)}]
         lappend shapes [list poly $gate [expr {$bottom - 0.13}] [expr {$gate + $l}] [expr {$w + 0.13}]]
@@ -279,6 +271,9 @@ proc amret::tgate_draw {parameters} {
     set nRing [amret::guard_draw [dict create kind p around $nBox width $ring clearance $clearance]]
 
     # Draw the pfet row mirrored above it, inside its well ring
+    #
+    # The gap holds the well ring, its 0.18 um of well and 0.27 um from the
+    # well to the substrate ring.
     set wp [dict get $p wp]
     set pGap [expr {$clearance + $ring + 0.18 + 0.27}]
     set shift [expr {[lindex $nRing 3] + $pGap + $wp + 0.25 + 2 * $contact + 0.17 + 0.06}]
@@ -305,16 +300,15 @@ proc amret::tgate_draw {parameters} {
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.06}]
         lassign $line x1 x2
         amret::rect metal1 $x1 $y1 $x2 $y2
-        if {$name ne ""} {
-            dict set spans $name [list $y1 $y2]
-        }
 
         # Label the port where the wire crosses between the rings
         if {$name ne ""} {
+            dict set spans $name [list $y1 $y2]
             amret::pin $name $x1 [expr {$middle - 0.1}] $x2 [expr {$middle + 0.1}] metal1 $index
             incr index
         }
     }
+
     # Shield the clock bundle from both sides, tied to the substrate ring
     set reach [expr {$outer + $wire + $wireGap}]
     set ys {}
