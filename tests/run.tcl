@@ -24,6 +24,7 @@ set passed 0
 set failed 0
 set skipped 0
 set missed {}
+set ran {}
 set broken {}
 
 # Run each file in its own tclsh
@@ -36,6 +37,7 @@ foreach testFile [lsort [glob -nocomplain -directory $here $pattern]] {
     set seen 0
     while {[gets $pipe line] >= 0} {
         if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> test]} {
+            lappend ran $test
             incr passed
             incr seen
             puts "  pass $test"
@@ -71,7 +73,7 @@ foreach testFile [lsort [glob -nocomplain -directory $here $pattern]] {
 
 # Report listed misses that now pass
 foreach test [dict keys $misses] {
-    if {$test ni $missed} {
+    if {$test ni $missed && $test in $ran} {
         puts "note: listed miss $test did not fail in this run"
     }
 }
