@@ -53,6 +53,8 @@ The nfets sit in a p+ substrate ring and the pfets in an n-well with an n+ ring.
 
 The clock wiring was placed this way because Magic's extraction couples a wire to stripes several um away. With CK and CKB as single wires either side of the gate, the extracted amret_tgate_s coupled 0.65 fF from A to CK and 0.23 fF from A to CKB, and the gate left -0.76 fC on the capacitor of the injection bench against -0.014 fC on its schematic. With the present wiring, each side couples 0.09 fF to each clock, equal within 0.003 fF, and the extracted gate leaves -0.013 fC. These figures come from `signoff run signoff/amret.toml --only pex` and `signoff sim signoff/amret.toml inject --corner tt` on 2026-12-23, with each version of lib/amret/amret.tcl in turn.
 
+tests/coupling.test extracts the built gates with Magic's own capacitance extraction and fails when a side with dummies couples to CK and to CKB with a difference over 0.01 fF (0.018 fC for a full clock swing). On 2026-12-23 it read 0.0901 and 0.0905 fF for side A of amret_tgate_s, which agrees with the sign-off extraction within 0.001 fF.
+
 Charge injection
 ----------------
 
