@@ -180,3 +180,50 @@ Order a opens S5 and S6 on phi1e, 5 ns before S1 and S2. Order b opens S1 and S2
      - -0.0307
 
 The case holds for S1 and S2. Order b removes 88 % of the change that S1 and S2 cause on their own, but neither order keeps the change under 0.01 fC, so the figures decide no order yet. Note that the change of 0.091 fC in order b is 74 uV at the input, which by itself would read as a DC gain of about 78 dB in the gain bench. The other gates add a level-dependent charge of their own, which turns the sign of the change in order b.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+Both benches were run again on the extracted gate cells at every corner with `signoff sim signoff/amret.toml s5_pump` and `signoff sim signoff/amret.toml input_network` on 2026-12-23, after the gate's clock wiring was balanced (see Transmission gate). The figures are in fC per period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+   * - S5 pump, dummies on vi2 (as planned)
+     - -0.034
+     - 0.052
+     - -0.090
+     - 0.090
+     - -0.145
+   * - S5 pump, dummies on both sides
+     - -0.0003
+     - -0.0079
+     - -0.0002
+     - -0.0002
+     - -0.0004
+   * - input network, order a, change
+     - -0.060
+     - -0.083
+     - -0.064
+     - -0.072
+     - -0.043
+   * - input network, order b, change
+     - 0.058
+     - 0.057
+     - 0.082
+     - 0.067
+     - 0.054
+   * - order b, S1 and S2 alone, change
+     - -0.010
+     - -0.008
+     - -0.008
+     - -0.008
+     - -0.014
+
+Case 1 holds at every corner. The planned placement leaves up to 0.145 fC per period (117 uV at sf), and dummies on both sides of S5 leave 0.008 fC or less. In case 2, order b brings the change from S1 and S2 alone to about 0.01 fC, but the whole network still changes by 0.054 to 0.082 fC, so the phase order stays open.
