@@ -31,7 +31,7 @@ Findings
      - a and c float together through phi2, so half of any charge left on them reaches vi1. With a 2:1 gate, half-size dummies and 100 ps edges, that charge changes by about 0.06 fC from 0.6 V to 1.2 V. The gain bench reads the 71 uV between its two levels as gain and gives 78.6 dB (62 dB without dummies on a and c).
      - Serious
      - Dummies are placed on the a and c sides of S1, S2 and S3. The phase order and the nfet to pfet ratio are chosen by a two-level injection run at every corner, which must keep the change that reaches vi1 under 0.01 fC. The plan no longer claims bottom-plate sampling. See also S2.
-     - The two-level injection run benches/tgate_inject.sp (step 1). Not built yet: the dc_gain row on the schematic at every corner (step 6).
+     - The two-level injection run benches/tgate_inject.sp (step 1), which measures a change of 0.025 fC at tt and up to 0.047 fC at ff on the extracted gate with dummies on both sides (see Transmission gate), so half of it at vi1 still misses 0.01 fC. Not built yet: the dc_gain row on the schematic at every corner (step 6).
    * - R4
      - At 0.24 s of CPU per period of the extracted netlist, cmrr and psrr over 1,040 periods at five corners, noise over 4,040 periods, 40 offset samples and the fault reruns take about 96 CPU minutes, before DRC, LVS, extraction and the other benches. CI must end within 60 minutes on 2 cores. A trnoise step of 1 ns multiplies the time points by 4.5.
      - Serious
