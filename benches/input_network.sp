@@ -3,11 +3,11 @@ Input network charge into vi1 at two input levels
 * input level of A1 for a mid-supply output (4 um / 1 um nfet at 8 uA, tt)
 .param vswitch=0.7
 
-* supplies and levels
+* supplies, and the two levels of the gain bench
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-Vlow low 0 0.6
-Vhigh high 0 1.2
+Vlow low 0 {vdd/2-0.3}
+Vhigh high 0 {vdd/2+0.3}
 
 * two-phase clock, 3 ns gaps
 Vphi1 phi1 0 pulse(0 {vdd} 3n 1n 1n 245n 500n)
@@ -33,7 +33,7 @@ Xs1 a inn sample sampleb vdd vss amret_tgate_a
 Xs2 c inp sample sampleb vdd vss amret_tgate_a
 Xs3 a c phi2 phi2b vdd vss amret_tgate_s
 Xs4 t vu1 phi2 phi2b vdd vss amret_tgate_a
-Xs5 vi2 t hold holdb vdd vss amret_tgate_a
+Xs5 vi2 t hold holdb vdd vss amret_tgate_s
 Xs6 vi1 h hold holdb vdd vss amret_tgate_a
 Xs7 h vref phi2 phi2b vdd vss amret_tgate_n
 
@@ -47,10 +47,14 @@ E3 drive3 switch switch vref 120
 R3 drive3 vref 0.5Meg
 Cout3 vref vss 0.3p
 
-* A2 with the output load
-E2 drive2 mid mid vi2 1000
+* A2 with the output load, biased at the same switching point as A1
+E2 drive2 mid switch vi2 1000
 R2 drive2 out 2.8Meg
 Cload out vss 5p
+
+* gate capacitance of the input devices (4 um / 1 um for A1, three times as wide for A2)
+Cin1 vi1 vss 21f
+Cin2 vi2 vss 63f
 .ends
 
 * the same network with every switch but S1 and S2 free of channel charge
@@ -77,9 +81,13 @@ E3 drive3 switch switch vref 120
 R3 drive3 vref 0.5Meg
 Cout3 vref vss 0.3p
 
-E2 drive2 mid mid vi2 1000
+E2 drive2 mid switch vi2 1000
 R2 drive2 out 2.8Meg
 Cload out vss 5p
+
+* gate capacitance of the input devices (4 um / 1 um for A1, three times as wide for A2)
+Cin1 vi1 vss 21f
+Cin2 vi2 vss 63f
 .ends
 .model ideal_switch sw vt={vdd/2} vh=0 ron=1k roff=1e15
 
@@ -98,22 +106,22 @@ Xib_low low low phi1s phi1sb phi1 phi1b phi2 phi2b vu1_ib_low out_ib_low vdd vss
 Xib_high high high phi1s phi1sb phi1 phi1b phi2 phi2b vu1_ib_high out_ib_high vdd vss input_network_s1s2
 
 * Start every floating node near its settled level, because no switch is closed at the operating point.
-.ic v(xa_low.a)=0.6 v(xa_low.c)=0.6 v(xa_low.vi1)={vswitch} v(xa_low.h)={vswitch} v(xa_low.vref)={vswitch}
-.ic v(xa_low.t)={vdd/2} v(vu1_a_low)={vdd/2} v(xa_low.vi2)={vdd/2} v(out_a_low)={vdd/2}
-.ic v(xa_high.a)=1.2 v(xa_high.c)=1.2 v(xa_high.vi1)={vswitch} v(xa_high.h)={vswitch} v(xa_high.vref)={vswitch}
-.ic v(xa_high.t)={vdd/2} v(vu1_a_high)={vdd/2} v(xa_high.vi2)={vdd/2} v(out_a_high)={vdd/2}
-.ic v(xb_low.a)=0.6 v(xb_low.c)=0.6 v(xb_low.vi1)={vswitch} v(xb_low.h)={vswitch} v(xb_low.vref)={vswitch}
-.ic v(xb_low.t)={vdd/2} v(vu1_b_low)={vdd/2} v(xb_low.vi2)={vdd/2} v(out_b_low)={vdd/2}
-.ic v(xb_high.a)=1.2 v(xb_high.c)=1.2 v(xb_high.vi1)={vswitch} v(xb_high.h)={vswitch} v(xb_high.vref)={vswitch}
-.ic v(xb_high.t)={vdd/2} v(vu1_b_high)={vdd/2} v(xb_high.vi2)={vdd/2} v(out_b_high)={vdd/2}
-.ic v(xia_low.a)=0.6 v(xia_low.c)=0.6 v(xia_low.vi1)={vswitch} v(xia_low.h)={vswitch} v(xia_low.vref)={vswitch}
-.ic v(xia_low.t)={vdd/2} v(vu1_ia_low)={vdd/2} v(xia_low.vi2)={vdd/2} v(out_ia_low)={vdd/2}
-.ic v(xia_high.a)=1.2 v(xia_high.c)=1.2 v(xia_high.vi1)={vswitch} v(xia_high.h)={vswitch} v(xia_high.vref)={vswitch}
-.ic v(xia_high.t)={vdd/2} v(vu1_ia_high)={vdd/2} v(xia_high.vi2)={vdd/2} v(out_ia_high)={vdd/2}
-.ic v(xib_low.a)=0.6 v(xib_low.c)=0.6 v(xib_low.vi1)={vswitch} v(xib_low.h)={vswitch} v(xib_low.vref)={vswitch}
-.ic v(xib_low.t)={vdd/2} v(vu1_ib_low)={vdd/2} v(xib_low.vi2)={vdd/2} v(out_ib_low)={vdd/2}
-.ic v(xib_high.a)=1.2 v(xib_high.c)=1.2 v(xib_high.vi1)={vswitch} v(xib_high.h)={vswitch} v(xib_high.vref)={vswitch}
-.ic v(xib_high.t)={vdd/2} v(vu1_ib_high)={vdd/2} v(xib_high.vi2)={vdd/2} v(out_ib_high)={vdd/2}
+.ic v(xa_low.a)={vdd/2-0.3} v(xa_low.c)={vdd/2-0.3} v(xa_low.vi1)={vswitch} v(xa_low.h)={vswitch} v(xa_low.vref)={vswitch}
+.ic v(xa_low.t)={vswitch} v(vu1_a_low)={vdd/2} v(xa_low.vi2)={vswitch} v(out_a_low)={vdd/2}
+.ic v(xa_high.a)={vdd/2+0.3} v(xa_high.c)={vdd/2+0.3} v(xa_high.vi1)={vswitch} v(xa_high.h)={vswitch} v(xa_high.vref)={vswitch}
+.ic v(xa_high.t)={vswitch} v(vu1_a_high)={vdd/2} v(xa_high.vi2)={vswitch} v(out_a_high)={vdd/2}
+.ic v(xb_low.a)={vdd/2-0.3} v(xb_low.c)={vdd/2-0.3} v(xb_low.vi1)={vswitch} v(xb_low.h)={vswitch} v(xb_low.vref)={vswitch}
+.ic v(xb_low.t)={vswitch} v(vu1_b_low)={vdd/2} v(xb_low.vi2)={vswitch} v(out_b_low)={vdd/2}
+.ic v(xb_high.a)={vdd/2+0.3} v(xb_high.c)={vdd/2+0.3} v(xb_high.vi1)={vswitch} v(xb_high.h)={vswitch} v(xb_high.vref)={vswitch}
+.ic v(xb_high.t)={vswitch} v(vu1_b_high)={vdd/2} v(xb_high.vi2)={vswitch} v(out_b_high)={vdd/2}
+.ic v(xia_low.a)={vdd/2-0.3} v(xia_low.c)={vdd/2-0.3} v(xia_low.vi1)={vswitch} v(xia_low.h)={vswitch} v(xia_low.vref)={vswitch}
+.ic v(xia_low.t)={vswitch} v(vu1_ia_low)={vdd/2} v(xia_low.vi2)={vswitch} v(out_ia_low)={vdd/2}
+.ic v(xia_high.a)={vdd/2+0.3} v(xia_high.c)={vdd/2+0.3} v(xia_high.vi1)={vswitch} v(xia_high.h)={vswitch} v(xia_high.vref)={vswitch}
+.ic v(xia_high.t)={vswitch} v(vu1_ia_high)={vdd/2} v(xia_high.vi2)={vswitch} v(out_ia_high)={vdd/2}
+.ic v(xib_low.a)={vdd/2-0.3} v(xib_low.c)={vdd/2-0.3} v(xib_low.vi1)={vswitch} v(xib_low.h)={vswitch} v(xib_low.vref)={vswitch}
+.ic v(xib_low.t)={vswitch} v(vu1_ib_low)={vdd/2} v(xib_low.vi2)={vswitch} v(out_ib_low)={vdd/2}
+.ic v(xib_high.a)={vdd/2+0.3} v(xib_high.c)={vdd/2+0.3} v(xib_high.vi1)={vswitch} v(xib_high.h)={vswitch} v(xib_high.vref)={vswitch}
+.ic v(xib_high.t)={vswitch} v(vu1_ib_high)={vdd/2} v(xib_high.vi2)={vswitch} v(out_ib_high)={vdd/2}
 
 * Tighten reltol, because 1e-5 moves the change between levels by 0.004 fC.
 .options reltol=1e-6

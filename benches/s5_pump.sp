@@ -1,5 +1,8 @@
 S5 charge pump into the output integrator
 
+* input level of A1 and A2 for a mid-supply output (4 um / 1 um nfet at 8 uA, tt), where vu1 also sits in steady state
+.param vswitch=0.7
+
 * supplies
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
@@ -12,15 +15,19 @@ Vphi2b phi2b 0 pulse({vdd} 0 253n 1n 1n 245n 500n)
 
 * Ct, S4, Cf and A2 around one S5
 .subckt pump_loop t vi2 out phi2 phi2b vdd vss
-Vhold vi1 vss {vdd/2}
-Vreset vu1 vss {vdd/2}
+Vhold vi1 vss {vswitch}
+Vreset vu1 vss {vswitch}
 Vmid mid vss {vdd/2}
+Vswitch switch vss {vswitch}
 Ct vi1 t 1.24p
 Xs4 t vu1 phi2 phi2b vdd vss amret_tgate_a
 Cf vi2 out 1.24p
-E2 drive mid mid vi2 1000
+E2 drive mid switch vi2 1000
 R2 drive out 2.8Meg
 Cload out vss 5p
+
+* gate capacitance of A2's input device
+Cin2 vi2 vss 63f
 .ends
 
 * S5 as planned, dummies on vi2
@@ -44,12 +51,12 @@ Sideal t_ideal vi2_ideal phi1 vss ideal_switch
 Xloop_ideal t_ideal vi2_ideal out_ideal_switch phi2 phi2b vdd vss pump_loop
 .model ideal_switch sw vt={vdd/2} vh=0 ron=1k roff=1e15
 
-* Start t, vi2 and OUT at mid-supply, because no switch is closed at the operating point.
-.ic v(t_vi2)={vdd/2} v(vi2_vi2)={vdd/2} v(out_vi2_side)={vdd/2}
-.ic v(t_t)={vdd/2} v(vi2_t)={vdd/2} v(out_t_side)={vdd/2}
-.ic v(t_both)={vdd/2} v(vi2_both)={vdd/2} v(out_both_sides)={vdd/2}
-.ic v(t_none)={vdd/2} v(vi2_none)={vdd/2} v(out_no_dummy)={vdd/2}
-.ic v(t_ideal)={vdd/2} v(vi2_ideal)={vdd/2} v(out_ideal_switch)={vdd/2}
+* Start t and vi2 at the switching point and OUT at mid-supply, because no switch is closed at the operating point.
+.ic v(t_vi2)={vswitch} v(vi2_vi2)={vswitch} v(out_vi2_side)={vdd/2}
+.ic v(t_t)={vswitch} v(vi2_t)={vswitch} v(out_t_side)={vdd/2}
+.ic v(t_both)={vswitch} v(vi2_both)={vswitch} v(out_both_sides)={vdd/2}
+.ic v(t_none)={vswitch} v(vi2_none)={vswitch} v(out_no_dummy)={vdd/2}
+.ic v(t_ideal)={vswitch} v(vi2_ideal)={vswitch} v(out_ideal_switch)={vdd/2}
 
 * Tighten reltol to resolve a few aC per period.
 .options reltol=1e-6
