@@ -58,15 +58,15 @@ Findings
      - The model's bandwidth is set from the measured buffer.f3db_khz, and the agreement test compares bandwidth too.
      - Not built yet: the Verilog-A agreement test (step 9).
    * - S1
-     - Second review, case 1. S5 carries dummies on its vi2 side only. The part of its channel charge that goes to t when it opens is reset into vu1 by S4, and at the next closing the channel takes its whole charge from t and vi2 together. So Cf loses charge every period, and the dummy on vi2 cancels none of it because it gives back at closing what it took at opening. As planned, S5 pumps 0.051 fC per period, 41 uV of input offset, which is the whole allowance for the mean in the offset budget.
+     - Second review, case 1. S5 carries dummies on its vi2 side only. The part of its channel charge that goes to t when it opens is reset into vu1 by S4, and at the next closing the channel takes its whole charge from t and vi2 together. So Cf loses charge every period, and the dummy on vi2 cancels none of it, because it gives back at closing what it took at opening. As planned, S5 pumps 0.23 fC per period at tt (186 uV of input offset) and up to 0.36 fC at ff, beyond the whole offset budget.
      - Serious
-     - S5 is drawn as amret_tgate_s, with dummies on both sides, which brings the pump to 0.00015 fC (0.12 uV). The table of dummy sides in the architecture must then give the t side of S5 full weight.
-     - benches/s5_pump.sp, rows s5_loss_* and s5_offset_* (see below). Not built yet: the layout check of dummy sides (step 2), the offset row on the schematic (step 6) and after extraction (step 7).
+     - S5 is drawn as amret_tgate_s, with dummies on both sides, which brings the pump to 0.0085 fC or less at every corner. The t side of S5 takes full weight in the table of dummy sides, and its vi2 side none.
+     - benches/s5_pump.sp, rows s5_loss_* and s5_offset_* (see Second review). Not built yet: the layout check of dummy sides (step 2), the offset row on the schematic (step 6) and after extraction (step 7).
    * - S2
-     - Second review, case 2. When S5 and S6 open first (on phi1e), vi1 is already isolated as S1 and S2 open, and the charge that they leave on a and c moves into vi1 when S3 joins a and c. It cancels between a and c only if S6 stays closed until A1 has moved it into Ch. Opening S1 and S2 100 ns early cuts their own change from -0.250 fC to -0.031 fC, but a faces C1 on vi1 while c faces C2 on the low impedance of vref, so their charges still differ. With every gate in place, the change is -0.104 fC in order a and 0.091 fC in order b.
+     - Second review, case 2. When S5 and S6 open first (on phi1e), vi1 is already isolated as S1 and S2 open, and the charge that they leave on a and c moves into vi1 when S3 joins a and c. It cancels between a and c only if S6 stays closed until A1 has moved it into Ch. Opening S1 and S2 100 ns early brings their own change to 0.006 fC or less, but the other gates add a change of their own, and the whole network changes by 0.030 to 0.216 fC in that order.
      - Serious
-     - None yet. Neither phase order keeps the change under 0.01 fC, and the study in Transmission gate nfet to pfet ratio finds no pfet width that meets it at every corner. The phase order and the gate sizes of S1, S2 and S3 stay open until a change passes this bench and the two-level injection run.
-     - benches/input_network.sp, rows input_order_* (see below), and benches/tgate_inject.sp (step 1). Not built yet: the dc_gain row on the schematic at every corner (step 6).
+     - None yet. Order a (S5 and S6 first) meets 0.01 fC at tt only, and order b at no corner. The study in Transmission gate nfet to pfet ratio finds no pfet width that meets it at every corner. The phase order and the gate sizes of S1, S2 and S3 stay open, with the rule below, until a change passes it.
+     - benches/input_network.sp, rows input_order_* (see Second review), and benches/tgate_inject.sp (step 1). Not built yet: the buffer form of the run and the dc_gain row at every corner (step 6).
 
 Changes to the plan
 -------------------
@@ -74,7 +74,7 @@ Changes to the plan
 The cases that held change the plan as follows. Everything else in the architecture stands.
 
 Switch cells
-   S5 is drawn as amret_tgate_s, with dummies on both sides, and the t side of S5 takes full weight in the table of dummy sides. The switches use these cells:
+   S5 is drawn as amret_tgate_s, with dummies on both sides. Its t side takes full weight in the table of dummy sides, because t is reset into vu1, and its vi2 side none, because a dummy there gives back at closing what it took at opening. So three sides still take full weight (the vi1 side of S6, the t side of S4 and the t side of S5), as the offset budget counts them. The switches use these cells:
 
    .. list-table::
       :header-rows: 1
@@ -100,130 +100,153 @@ Switch cells
 
    The layout check expects exactly these sides.
 
+Charge on a and c
+   a and c float together through phi2, so the charges that S1 and S2 leave add. vi1 receives Cs (V2 - V1) + C1 (qa + qc) / (C1 + C2), so what must not change with the input level is the sum qa + qc, not the difference that the Phases section of the architecture names.
+
 Phase order
-   The phase order is chosen by the input-network run (benches/input_network.sp), which models A1, A2 and A3 and holds every switch as its gate cell, not by the single gate opened onto a capacitor. The single-gate run (benches/tgate_inject.sp) stays as the characterisation of the gate at every corner. Until an order and a set of gate sizes keep the input network's change between 0.6 V and 1.2 V under 0.01 fC at vi1, the clock generator stays on the pending list with this reason.
+   The phase order is chosen by the input-network run (benches/input_network.sp), which holds every switch as its gate cell, biases A1, A2 and A3 at their switching point and gives them the input capacitance of their devices. It must keep the change between vdd/2 - 0.3 V and vdd/2 + 0.3 V that reaches vi1 under 0.01 fC at every corner, after extraction of the gates, and the decision is taken in the buffer arrangement with the gain bench's readout, once that bench exists (step 6). The single-gate run (benches/tgate_inject.sp) stays as the characterisation of the gate. Until an order passes, the clock generator stays on the pending list with this rule.
 
 Gate layout
-   The gate pads of the nfet and pfet rows face each other, so that the clock wiring stays between the rows and clear of the A and B stripes. Each clock runs as a pair of wires interleaved about the main gates, with grounded shields outside the bundle. Magic's extraction couples a wire to stripes several um away, and a side that sees more of one clock than of the other keeps a charge that no dummy cancels.
+   The gate pads of the nfet and pfet rows face each other, so that the clock wiring stays between the rows and clear of the A and B stripes. Each clock runs as a pair of wires interleaved about the main gates, with grounded shields outside the bundle. Magic's extraction couples a wire to stripes several um away, and a side that sees more of one clock than of the other keeps a charge that no dummy cancels. Every gate size that the sizing script picks must hold each dummied side's coupling to CK and to CKB within 0.01 fF (tests/coupling.test).
 
 Second review
 -------------
 
-Both cases of the second review are testbenches that instantiate the gate cells and model the amplifiers as VCVS stages. You can repeat them with:
+Both cases of the second review are testbenches that instantiate the extracted gate cells and model the amplifiers as VCVS stages biased at the switching point of A1 (0.7 V, the input level at which a 4 um / 1 um nfet at 8 uA gives a mid-supply output at tt), with the gate capacitance of their input devices (21 fF for A1, 63 fF for A2). Each bench runs 10 clock periods of start-up and reads the drift of OUT over the next 20, as Cf times the drift per period. You can repeat them with:
 
 .. code-block:: sh
 
-   signoff sim signoff/amret.toml s5_pump --schematic --corner tt
-   signoff sim signoff/amret.toml input_network --schematic --corner tt
+   signoff sim signoff/amret.toml s5_pump
+   signoff sim signoff/amret.toml input_network
 
-The figures below were printed by these two commands on 2026-12-23 (ngspice-45, schematic netlists of the gates, tt). Each bench runs 10 clock periods of start-up and averages the drift of OUT over the next 20. s5_pump took 7 s of CPU and input_network 35 to 43 s. The other corners, mismatch samples and the extracted gates were not run for this table.
+The figures below were printed by these two commands on 2026-12-23 (ngspice-45, extracted gates, every corner). s5_pump took 89 s of CPU for the five corners and input_network 710 s.
 
 Case 1, S5 pump
 ~~~~~~~~~~~~~~~
 
-In benches/s5_pump.sp, Ct is held at vi1 by a mid-supply source, and S4 (amret_tgate_a with its dummies on t) resets t to a mid-supply vu1 in phi2. A2 has a gain of 1000 and an output resistor that gives a loop time constant of 40.8 ns in phi1 with 5 pF on OUT. Five copies differ only in S5. The loss is Cf times the drift of OUT per period, sampled at the end of phi2, and a negative loss means that Cf gains charge. The offset is the loss over Cs = 1.24 pF.
+In benches/s5_pump.sp, Ct is held at vi1 by a source at the switching point, and S4 (amret_tgate_a with its dummies on t) resets t to vu1, which sits at the same level in steady state. A2 has a gain of 1000 and an output resistor that gives a loop time constant of about 40 ns in phi1 with 5 pF on OUT. Five copies differ only in S5. A negative loss means that Cf gains charge, and the offset is the loss over Cs = 1.24 pF.
 
 .. list-table::
    :header-rows: 1
 
-   * - S5
-     - Dummies
-     - Loss (fC)
-     - Offset (uV)
-   * - amret_tgate_a, side A on vi2 (as planned)
-     - vi2
-     - -0.0508
-     - -41.0
-   * - amret_tgate_a, side A on t
-     - t
-     - 0.00025
-     - 0.20
-   * - amret_tgate_s
-     - both
-     - 0.00015
-     - 0.12
-   * - amret_tgate_n
-     - none
-     - -0.0507
-     - -40.9
-   * - ideal switch
-     - none, S4 alone
-     - 0.0332
-     - 26.8
-
-The case holds. The dummy on vi2 changes the loss by 0.0001 fC, while a dummy on t removes it. With S5 ideal, S4 alone leaves 0.033 fC. The figures show that this share cancels too once S5 has a dummy on t, where S4 and S5 are the same gate facing the same node.
-
-Case 2, input network
-~~~~~~~~~~~~~~~~~~~~~
-
-benches/input_network.sp contains the network of figure 2.19 of the thesis up to Cf, with the capacitors of the architecture. S1 and S2 are amret_tgate_a with their dummies on a and c, and S3 is amret_tgate_s. S4, S5 and S6 are amret_tgate_a with their dummies on t, vi2 and vi1, and S7 is amret_tgate_n. A1 and A3 have a gain of -120 and a loop time constant of 33.8 ns in phi2. A3 holds vref at 0.7 V, the input level at which A1 gives a mid-supply output. A2 is the stage of case 1. INP and INN are tied to 0.6 V in one copy and to 1.2 V in another, so any difference between the two is injection.
-
-Order a opens S5 and S6 on phi1e, 5 ns before S1 and S2. Order b opens S1 and S2 100 ns before S5 and S6. S5 stays in the network because in order b it holds t on vi2 while S1 and S2 open. The charge that reaches vi1 is handed by Ct to Cf in the next phi1, so it is read as Cf times the drift of OUT. A second set of copies keeps S1 and S2 as gates and makes every other switch ideal.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Order
-     - 0.6 V (fC)
-     - 1.2 V (fC)
-     - Change (fC)
-     - Change, S1 and S2 alone (fC)
-   * - a, S5 and S6 open first
-     - 0.0279
-     - -0.0757
-     - -0.1036
-     - -0.2496
-   * - b, S1 and S2 open first
-     - -0.0601
-     - 0.0311
-     - 0.0912
-     - -0.0307
-
-The case holds for S1 and S2. Order b removes 88 % of the change that S1 and S2 cause on their own, but neither order keeps the change under 0.01 fC, so the figures decide no order yet. Note that the change of 0.091 fC in order b is 74 uV at the input, which by itself would read as a DC gain of about 78 dB in the gain bench. The other gates add a level-dependent charge of their own, which turns the sign of the change in order b.
-
-After extraction
-~~~~~~~~~~~~~~~~
-
-Both benches were run again on the extracted gate cells at every corner with `signoff sim signoff/amret.toml s5_pump` and `signoff sim signoff/amret.toml input_network` on 2026-12-23, after the gate's clock wiring was balanced (see Transmission gate). The figures are in fC per period.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
+   * - S5, loss per period (fC)
      - tt
      - ss
      - ff
      - fs
      - sf
-   * - S5 pump, dummies on vi2 (as planned)
-     - -0.034
-     - 0.052
-     - -0.090
-     - 0.090
-     - -0.145
-   * - S5 pump, dummies on both sides
-     - -0.0003
-     - -0.0079
-     - -0.0002
-     - -0.0002
-     - -0.0004
-   * - input network, order a, change
-     - -0.060
-     - -0.083
+   * - dummies on vi2 (as planned)
+     - -0.231
      - -0.064
-     - -0.072
-     - -0.043
-   * - input network, order b, change
-     - 0.058
-     - 0.057
-     - 0.082
-     - 0.067
-     - 0.054
-   * - order b, S1 and S2 alone, change
-     - -0.010
-     - -0.008
-     - -0.008
-     - -0.008
-     - -0.014
+     - -0.362
+     - -0.136
+     - -0.304
+   * - dummies on t
+     - -0.0009
+     - -0.0063
+     - -0.0048
+     - -0.0005
+     - -0.0017
+   * - dummies on both sides
+     - -0.0016
+     - -0.0085
+     - -0.0042
+     - -0.0013
+     - -0.0021
+   * - no dummies
+     - -0.231
+     - -0.063
+     - -0.364
+     - -0.136
+     - -0.304
 
-Case 1 holds at every corner. The planned placement leaves up to 0.145 fC per period (117 uV at sf), and dummies on both sides of S5 leave 0.008 fC or less. In case 2, order b brings the change from S1 and S2 alone to about 0.01 fC, but the whole network still changes by 0.054 to 0.082 fC, so the phase order stays open.
+The case holds at every corner. The dummy on vi2 changes the loss by under 0.002 fC, while a dummy on t removes it. As planned, S5 would leave 186 uV of input offset at tt and 292 uV at ff.
+
+Case 2, input network
+~~~~~~~~~~~~~~~~~~~~~
+
+benches/input_network.sp contains the network of figure 2.19 of the thesis up to Cf, with the capacitors and switch cells of the changed plan. A1 and A3 have a gain of -120 and a loop time constant of about 35 ns in phi2 (the bench prints its reading), and A3 holds vref at the switching point. INP and INN are tied to vdd/2 - 0.3 V in one copy and to vdd/2 + 0.3 V in another, so any difference between the two is injection. Order a opens S5 and S6 on phi1e, 5 ns before S1 and S2. Order b opens S1 and S2 100 ns before S5 and S6. A second set of copies keeps S1 and S2 as gates and makes every other switch ideal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change between levels (fC)
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+   * - order a
+     - 0.0047
+     - -0.0325
+     - 0.1166
+     - -0.0296
+     - 0.0378
+   * - order b
+     - 0.0845
+     - 0.0300
+     - 0.2161
+     - 0.0588
+     - 0.1081
+   * - order a, S1 and S2 alone
+     - -0.0890
+     - -0.0681
+     - -0.1224
+     - -0.0968
+     - -0.0826
+   * - order b, S1 and S2 alone
+     - 0.0020
+     - -0.0001
+     - 0.0058
+     - 0.0028
+     - 0.0008
+
+The case holds for S1 and S2, whose own change order b removes. With every gate in place, order a meets 0.01 fC at tt only and order b at no corner, so the figures decide no order yet. At ff, order a's 0.117 fC is 94 uV at the input, which by itself would read as a DC gain of about 76 dB in the gain bench.
+
+A first version of both benches biased A2 at vdd/2, gave the stages no input capacitance and drew S5 as planned. It ranked the two orders the other way (-0.104 fC for order a and 0.091 fC for order b at tt on the schematic gates) and gave the S5 pump as 0.051 fC. The review below found this, and the figures above replace those.
+
+Review of the changes
+---------------------
+
+The changes to the plan were reviewed by a reader with no part in them, who was given the requirements, the architecture and the section Changes to the plan, and who worked concrete cases with plain ngspice runs and the gate cells. Eight findings came back. Each is listed with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - Row
+     - Finding
+     - Severity
+     - Done
+   * - F1
+     - The input-network run biased A2 at vdd/2 and gave A1 no input capacitance. With A2 at its switching point and 21 fF on vi1, the ranking of the two orders turned round.
+     - Moderate
+     - Fixed in both benches. The figures above come from the corrected benches.
+   * - F2
+     - The run still drew S5 with dummies on vi2 only, not from the changed table.
+     - Moderate
+     - Fixed. S5 is amret_tgate_s in benches/input_network.sp.
+   * - F3
+     - Reading the charge from the drift of OUT with INN on an ideal source is not what the gain bench sees, and in the buffer arrangement the ranking of the orders turned round again on the reviewer's model. A positive change makes A0 negative, which the gain bench must report as a failure.
+     - Moderate
+     - Still open. The rule now takes the decision in the buffer arrangement with the gain bench's readout, which is built in step 6. The clock generator's pending row keeps the rule.
+   * - F4
+     - The rule named no corners, and its levels were fixed at 0.6 V and 1.2 V. On the reviewer's model, order a met 0.01 fC at tt and missed at ff and sf.
+     - Moderate
+     - Fixed in the rule (every corner, vdd/2 +- 0.3 V, after extraction) and in the bench, whose levels now follow vdd. The corner table above shows the same.
+   * - F5
+     - The table of weights still gave S5's vi2 side full weight, and the offset budget's count of full sides rested on it.
+     - Minor
+     - Fixed in Changes to the plan: the t side is full, the vi2 side none, and the count stays three.
+   * - F6
+     - The S5 figure came from a deck that held vi1 on an ideal source with vi2 at vdd/2. With vi2 and vu1 at A2's level the planned S5 pumps about 0.25 fC.
+     - Minor
+     - Fixed in benches/s5_pump.sp, which now reads 0.231 fC at tt.
+   * - F7
+     - The interleaved, shielded clock wiring balances the planned size within 3 aF, but a gate of 0.5 um length is out of balance by 23 and 33 aF, and a pfet of 0.84 um or a gate of 1.68 um / 3.36 um by about 4 aF.
+     - Minor
+     - Listed. tests/coupling.test holds these sizes too, and the 0.5 um gate is a listed miss until the wiring follows the stripes.
+   * - F8
+     - The Phases section of the architecture says that equal charges on a and c cancel. They add, as vi1 receives C1 (qa + qc) / (C1 + C2).
+     - Minor
+     - Fixed in Changes to the plan (Charge on a and c).

@@ -64,7 +64,10 @@ proc balanced {value} {
 proc extractCell {name} {
     global root work rcfile
     file mkdir $work
-    file copy -force [file join $root build mag $name.mag] $work
+    set built [file join $root build mag $name.mag]
+    if {[file exists $built]} {
+        file copy -force $built $work
+    }
     set script [file join $work $name.tcl]
     set handle [open $script w]
     puts $handle "load $name\nextract do capacitance\nextract do coupling\nextract all"
@@ -109,8 +112,21 @@ test coupling-missing-pair {a side with no coupling to a clock is an error} -bod
     imbalance [couplings [readFile [file join $cases coupling_good.spice]]] VSS
 } -returnCodes error -match glob -result "*no coupling between VSS and CK*"
 
+# Draw the other gate sizes beside the built cells
+puts "drawing gate sizes in Magic"
+file mkdir $work
+set here [pwd]
+cd $work
+set drawn [catch {exec magic -dnull -noconsole -rcfile $rcfile \
+    [file join $cases coupling_variants.tcl] 2>@1} message]
+cd $here
+test coupling-variants-drawn {Magic drew the other gate sizes} {
+    list $drawn [regexp -all {variant \S+ drawn} $message]
+} {0 3}
+
 # The drawn gates, on each side that carries dummies
-foreach {cell sides} {amret_tgate_s {A B} amret_tgate_a {A}} {
+foreach {cell sides} {amret_tgate_s {A B} amret_tgate_a {A} tgate_pfet_narrow {A B} \
+        tgate_wide {A B} tgate_long {A B}} {
     puts "extracting $cell"
     set caps [couplings [extractCell $cell]]
     foreach side $sides {
