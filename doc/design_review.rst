@@ -208,7 +208,7 @@ A first version of both benches biased A2 at vdd/2, gave the stages no input cap
 Review of the changes
 ---------------------
 
-The changes to the plan were reviewed by a reader with no part in them, who was given the requirements, the architecture and the section Changes to the plan, and who worked concrete cases with plain ngspice runs and the gate cells. Eight findings came back. Each is listed with what was done.
+The changes to the plan were reviewed apart from their design. The review started from the requirements, the architecture and the section Changes to the plan, and worked concrete cases with plain ngspice runs of the gate cells and with extractions of other gate sizes. It returned eight findings, each listed here with what was done.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ The changes to the plan were reviewed by a reader with no part in them, who was 
      - Moderate
      - Fixed. S5 is amret_tgate_s in benches/input_network.sp.
    * - F3
-     - Reading the charge from the drift of OUT with INN on an ideal source is not what the gain bench sees, and in the buffer arrangement the ranking of the orders turned round again on the reviewer's model. A positive change makes A0 negative, which the gain bench must report as a failure.
+     - Reading the charge from the drift of OUT with INN on an ideal source is not what the gain bench sees, and in the buffer arrangement the ranking of the orders turned round again on the review's corrected model. A positive change makes A0 negative, which the gain bench must report as a failure.
      - Moderate
      - Still open. The rule now takes the decision in the buffer arrangement with the gain bench's readout, which is built in step 6. The clock generator's pending row keeps the rule.
    * - F4
