@@ -231,7 +231,7 @@ The changes to the plan were reviewed apart from their design. The review starte
      - Moderate
      - Still open. The rule now takes the decision in the buffer arrangement with the gain bench's readout, which is built in step 6. The clock generator's pending row keeps the rule.
    * - F4
-     - The rule named no corners, and its levels were fixed at 0.6 V and 1.2 V. On the reviewer's model, order a met 0.01 fC at tt and missed at ff and sf.
+     - The rule named no corners, and its levels were fixed at 0.6 V and 1.2 V. On the review's corrected model, order a met 0.01 fC at tt and missed at ff and sf.
      - Moderate
      - Fixed in the rule (every corner, vdd/2 +- 0.3 V, after extraction) and in the bench, whose levels now follow vdd. The corner table above shows the same.
    * - F5
