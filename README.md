@@ -26,7 +26,7 @@ make          # builds every layout, GDS and netlist from source into build/
 make test     # runs the own tests, then signoff run signoff/amret.toml
 ```
 
-`make test` prints signoff/pending at its end. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make clean` removes build/. `make amret_tgate_s` builds one cell.
+`make test` prints signoff/pending at its end. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make check` runs the own tests alone, `make clean` removes build/, and `make amret_tgate_s` builds one cell.
 
 ## Using the generators
 
