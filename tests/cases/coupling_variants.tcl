@@ -1,9 +1,5 @@
 # Gate sizes for the coupling test
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require amret
-units internal
-snap internal
+source [file join [file dirname [file normalize [info script]]] magic_setup.tcl]
 
 set variants {
     tgate_pfet_narrow {wn 0.84 wp 0.84 dummies both}

@@ -1,9 +1,5 @@
 # Generator variants for the drawing test
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require amret
-units internal
-snap internal
+source [file join [file dirname [file normalize [info script]]] magic_setup.tcl]
 
 set variants {
     tgate_smallest {amret::tgate_draw {wn 0.84 wp 0.84 dummies both ring 0.29 clearance 0.30}}
