@@ -27,12 +27,14 @@ proc finish {name} {
     drc on
     drc check
     drc catchup
-    set count [drc list count total]
-    if {$count != 0} {
-        foreach {why boxes} [drc listall why] {
-            puts "drc: $why ([llength $boxes] places, first [lindex $boxes 0])"
-        }
-        error "$count Magic DRC errors"
+    set count 0
+    foreach {why boxes} [drc listall why] {
+        puts "drc: $why ([llength $boxes] places, first [lindex $boxes 0])"
+        incr count [llength $boxes]
+    }
+    set total [drc list count total]
+    if {$count != 0 || $total != 0} {
+        error "Magic DRC errors, $count listed and $total counted"
     }
     save $name
     gds write [file join $root build gds $name.gds]

@@ -26,12 +26,16 @@ foreach line [split $output \n] {
 
 test drawing-ran {Magic ran the variants script} {
     list $status [dict size $results]
-} {0 7}
+} {0 8}
 foreach name {tgate_smallest tgate_long_b tgate_plain_narrow guard_p_box guard_n_box ring_p_device ring_n_device} {
     test drawing-$name "variant $name is clean in Magic DRC" {
         expr {[dict exists $results $name] ? [dict get $results $name] : "missing"}
-    } {drc 0}
+    } {drc 0 0}
 }
+test drawing-check-catches {a diffusion of 0.145 um, just under the width rule, is counted as an error} {
+    lassign [expr {[dict exists $results diffusion_too_narrow] ? [dict get $results diffusion_too_narrow] : "missing 0 0"}] word listed counted
+    expr {$word eq "drc" && ($listed > 0 || $counted > 0)}
+} 1
 
 # Build one cell twice and compare the two layouts
 proc buildOnce {name} {

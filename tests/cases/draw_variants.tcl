@@ -9,6 +9,7 @@ set variants {
     guard_n_box {amret::guard_draw {kind n around {0 0 2 5} width 0.5 clearance 0.5}}
     ring_p_device {amret::ringcell_draw p nfet_01v8 0.42 0.15}
     ring_n_device {amret::ringcell_draw n pfet_01v8 5 1}
+    diffusion_too_narrow {amret::rect ndiff 0 0 0.145 0.5}
 }
 
 # Draw each variant in its own cell and count Magic DRC errors
@@ -28,6 +29,7 @@ foreach {name body} $variants {
         incr count [llength $boxes]
         puts "  $name: $why"
     }
-    puts "variant $name drc $count"
+    # Count both ways, because drc listall can miss what drc list counts
+    puts "variant $name drc $count [drc list count total]"
 }
 quit -noprompt
