@@ -70,18 +70,36 @@ proc readModelParameter {text instance parameter} {
     return [expr {double($value)}]
 }
 
+# Refuse an operating-point value outside its physical range
+#
+# ngspice repeats the last value for a misspelt instance parameter, so a
+# wrong name shows up as a value of another kind, such as a length for a
+# capacitance.
+set ranges {
+    weff {1e-7 1e-5} leff {5e-8 2e-6} vgs {0 2} vth {0.1 1.5} cgdo {1e-18 1e-14}
+    toxe {1e-9 1e-8} epsrox {3 5} supply {1.5 2.1}
+}
+proc plausible {name value} {
+    set kind [lindex [split $name _] end]
+    lassign [dict get $::ranges $kind] low high
+    if {abs($value) < $low || abs($value) > $high} {
+        error "$name = $value is outside the range of a $kind ($low to $high)"
+    }
+    return $value
+}
+
 # Estimate the charge left on side A, in fC
 proc estimateCharge {text} {
     set epsilon0 8.8541878e-12
     set charge 0.0
     set parts {}
     foreach {device instance sign} {nfet xgate.xmn -1 pfet xgate.xmp 1} {
-        set width [readFigure $text ${device}_weff]
-        set length [readFigure $text ${device}_leff]
-        set vgs [readFigure $text ${device}_vgs]
-        set vth [readFigure $text ${device}_vth]
-        set toxe [readModelParameter $text $instance toxe]
-        set epsrox [readModelParameter $text $instance epsrox]
+        set width [plausible ${device}_weff [readFigure $text ${device}_weff]]
+        set length [plausible ${device}_leff [readFigure $text ${device}_leff]]
+        set vgs [plausible ${device}_vgs [readFigure $text ${device}_vgs]]
+        set vth [plausible ${device}_vth [readFigure $text ${device}_vth]]
+        set toxe [plausible ${device}_toxe [readModelParameter $text $instance toxe]]
+        set epsrox [plausible ${device}_epsrox [readModelParameter $text $instance epsrox]]
         set cox [expr {$epsrox * $epsilon0 / $toxe}]
         set overdrive [expr {max(0.0, $vgs - $vth)}]
         set half [expr {$sign * 0.5 * $width * $length * $cox * $overdrive * 1e15}]
@@ -95,9 +113,9 @@ proc estimateCharge {text} {
 proc estimateOverlapCharge {text} {
     # Take the overlap from the instance's cgdo, because ngspice folds the fringe cf and the bias-dependent cgdl into it, which the model's bare cgdo times the width leaves out.
     foreach device {nfet pfet} {
-        set overlap($device) [readFigure $text ${device}_cgdo]
+        set overlap($device) [plausible ${device}_cgdo [readFigure $text ${device}_cgdo]]
     }
-    set swing [readFigure $text supply]
+    set swing [plausible supply [readFigure $text supply]]
     lassign [estimateCharge $text] charge parts
     foreach {device sign} {nfet -1 pfet 1} {
         set feedthrough [expr {$sign * $overlap($device) * $swing * 1e15}]
@@ -258,6 +276,16 @@ test inject-overlap-garbled {an overlap that is not a number is an error} -body 
     puts "estimating with overlap from an operating point with an empty cgdo"
     estimateOverlapCharge [readFile [file join $caseDir inject_overlap_garbled.txt]]
 } -returnCodes error -result "figure nfet_cgdo is not a number: ''"
+
+test inject-overlap-repeated {an overlap that repeats the length before it is an error} -body {
+    puts "estimating with overlap from an operating point whose cgdo repeats leff"
+    estimateOverlapCharge [readFile [file join $caseDir inject_overlap_repeated.txt]]
+} -returnCodes error -match glob -result "nfet_cgdo = * is outside the range of a cgdo*"
+
+test inject-plausible-edges {values at the edges of a range pass, and just past them fail} -body {
+    list [plausible nfet_vth 0.1] [plausible nfet_vth -1.5] \
+        [catch {plausible nfet_vth 0.099}] [catch {plausible nfet_vth 1.501}]
+} -result {0.1 -1.5 1 1}
 
 test inject-overlap-past-high {a value just past the tolerance above the fuller estimate fails} -body {
     puts "comparing the written fuller estimate against 1.301 times it"
