@@ -23,16 +23,7 @@ proc start {name} {
 # Exit non-zero on any error, so that make stops on a bad layout.
 proc finish {name} {
     global root
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        puts "drc: $why ([llength $boxes] places, first [lindex $boxes 0])"
-        incr count [llength $boxes]
-    }
-    set total [drc list count total]
+    lassign [amret::drcErrors] count total
     if {$count != 0 || $total != 0} {
         error "Magic DRC errors, $count listed and $total counted"
     }

@@ -56,6 +56,23 @@ proc amret::union {args} {
     return $result
 }
 
+# Run Magic's DRC on the edit cell and print each rule broken
+#
+# The result is the number of places that drc listall gives and the count
+# that drc list gives, because the first can miss what the second counts.
+proc amret::drcErrors {} {
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set listed 0
+    foreach {why boxes} [drc listall why] {
+        puts "drc: $why ([llength $boxes] places, first [lindex $boxes 0])"
+        incr listed [llength $boxes]
+    }
+    return [list $listed [drc list count total]]
+}
+
 # Parameter checks shared by the generators
 
 proc amret::require {condition message} {

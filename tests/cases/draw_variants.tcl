@@ -20,16 +20,7 @@ foreach {name body} $variants {
         puts "variant $name error $message"
         continue
     }
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set count 0
-    foreach {why boxes} [drc listall why] {
-        incr count [llength $boxes]
-        puts "  $name: $why"
-    }
-    # Count both ways, because drc listall can miss what drc list counts
-    puts "variant $name drc $count [drc list count total]"
+    lassign [amret::drcErrors] listed counted
+    puts "variant $name drc $listed $counted"
 }
 quit -noprompt
