@@ -81,6 +81,9 @@ test ring-box-garbled {a box of three numbers is refused} {
 test ring-around-cell {a ring around the edit cell is legal} {
     dict get [amret::guard_check {around cell}] around
 } cell
+test ring-around-cell-narrow {a ring of 0.285 um around the edit cell is refused too} {
+    refused {amret::guard_check {around cell width 0.285}} "*ring width 0.285 um is under*"
+} refused
 test ring-box-empty {an empty box is refused} {
     refused {amret::guard_check {around {1 0 1 2}}} "*is empty*"
 } refused

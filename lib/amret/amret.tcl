@@ -414,6 +414,7 @@ proc amret::guard_check {parameters} {
         amret::number $key [dict get $p $key]
         amret::onGrid $key [dict get $p $key]
     }
+    amret::checkRing [dict get $p width] [dict get $p clearance]
     set around [dict get $p around]
     if {$around eq "cell"} {
         return $p
@@ -425,7 +426,6 @@ proc amret::guard_check {parameters} {
     }
     lassign $around x1 y1 x2 y2
     amret::require [expr {$x2 > $x1 && $y2 > $y1}] "guard box '$around' is empty"
-    amret::checkRing [dict get $p width] [dict get $p clearance]
     return $p
 }
 
