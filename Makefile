@@ -2,8 +2,9 @@
 
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = amret_tgate_s amret_tgate_a amret_tgate_n amret_guard_p amret_guard_n
-LIBRARY = lib/amret/amret.tcl lib/amret/pkgIndex.tcl layout/common.tcl
+CELLS = amret_tgate_s amret_tgate_a amret_tgate_n amret_guard_p amret_guard_n \
+	amret_capcc_opamp amret_capcc_pair
+LIBRARY = lib/amret/amret.tcl lib/amret/capcc.tcl lib/amret/pkgIndex.tcl layout/common.tcl
 
 .PHONY: all test check clean $(CELLS)
 

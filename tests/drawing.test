@@ -26,8 +26,9 @@ foreach line [split $output \n] {
 
 test drawing-ran {Magic ran the variants script} {
     list $status [dict size $results]
-} {0 8}
-foreach name {tgate_smallest tgate_long_b tgate_plain_narrow guard_p_box guard_n_box ring_p_device ring_n_device} {
+} {0 11}
+foreach name {tgate_smallest tgate_long_b tgate_plain_narrow guard_p_box guard_n_box ring_p_device ring_n_device
+        capcc_odd capcc_narrow capcc_spare} {
     test drawing-$name "variant $name is clean in Magic DRC" {
         expr {[dict exists $results $name] ? [dict get $results $name] : "missing"}
     } {drc 0 0}

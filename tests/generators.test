@@ -96,4 +96,136 @@ test device-unknown {a device of another kit is refused} {
     refused {amret::checkDevice nokit_nfet 1 0.15 device} "*unknown device 'nokit_nfet'*"
 } refused
 
+# Capacitor array parameters
+set opamp {
+    C1 {units 12 nets {vi1 a} bottom a}
+    C2 {units 12 nets {vref c} bottom c}
+    Ct {units 6 nets {vi1 t} bottom t}
+    Ch {units 6 nets {h vu1} bottom vu1}
+    Cf {units 6 nets {vi2 OUT} bottom OUT}
+}
+set pair {CA {units 4 nets {TA BA} bottom BA} CB {units 4 nets {TB BB} bottom BB}}
+set oddPair {CA {units 5 nets {TA BA} bottom BA} CB {units 4 nets {TB BB} bottom BB}}
+
+test capcc-opamp-grid {the op-amp array fills a 6 x 7 core, top and bottom nets apart} {
+    set p [amret::capcc_check [list capacitors $opamp]]
+    list [dict get $p rows] [dict get $p columns] [dict get $p topNets] [dict get $p bottomNets]
+} {6 7 {vi1 vref h vi2} {VSS a c t vu1 OUT}}
+test capcc-pair-grid {eight units take a 2 x 4 core} {
+    set p [amret::capcc_check [list capacitors $pair]]
+    list [dict get $p rows] [dict get $p columns]
+} {2 4}
+test capcc-odd-centre {an odd count takes the centre of a 3 x 3 core} {
+    set p [amret::capcc_check [list capacitors $oddPair]]
+    list [dict get $p rows] [dict get $p columns]
+} {3 3}
+test capcc-odd-no-centre {an odd count on a 2 x 5 core is refused} {
+    refused {amret::capcc_check [list capacitors $oddPair rows 2 columns 5]} "*odd unit count*centre unit*2 x 5*"
+} refused
+test capcc-two-odd {two odd counts cannot share the centre} {
+    refused {amret::capcc_check {capacitors {CA {units 3 nets {TA BA} bottom BA} CB {units 5 nets {TB BB} bottom BB}} rows 3 columns 3}} \
+        "*only one can take the centre unit*"
+} refused
+test capcc-unit-limit {a unit of 1 um width is legal} {
+    dict get [amret::capcc_check [list capacitors $pair w 1]] w
+} 1
+test capcc-unit-under {a unit of 0.995 um width is refused} {
+    refused {amret::capcc_check [list capacitors $pair w 0.995]} "*unit w 0.995 um is under the cap_mim_m3_1 minimum of 1.0 um*"
+} refused
+test capcc-length-under {a unit of 0.995 um length is refused} {
+    refused {amret::capcc_check [list capacitors $pair l 0.995]} "*unit l 0.995 um is under*"
+} refused
+test capcc-length-tracks {a unit too short for its tracks is refused} {
+    refused {amret::capcc_check [list capacitors $opamp l 3]} "*cannot carry 4 top-plate and 6 bottom-plate tracks*"
+} refused
+test capcc-full {a core that holds the units exactly is legal} {
+    dict get [amret::capcc_check [list capacitors $pair rows 2 columns 4]] rows
+} 2
+test capcc-overfull {nine units on a 2 x 4 core are refused} {
+    refused {amret::capcc_check [list capacitors $oddPair rows 2 columns 4]} "*9 units do not fit a core of 2 x 4*"
+} refused
+test capcc-unknown-net {a bottom plate on a net the capacitor lacks is refused} {
+    refused {amret::capcc_check {capacitors {CA {units 4 nets {TA BA} bottom BX}}}} "*unknown net 'BX' for the bottom plate of CA*"
+} refused
+test capcc-net-both-plates {a net on a top and a bottom plate is refused} {
+    refused {amret::capcc_check {capacitors {CA {units 4 nets {TA BA} bottom BA} CB {units 4 nets {BA BB} bottom BB}}}} \
+        "*net BA is on a top plate and on a bottom plate*"
+} refused
+test capcc-dummy-on-top {the dummy net on a top plate is refused} {
+    refused {amret::capcc_check {capacitors {CA {units 4 nets {VSS BA} bottom BA}}}} "*net VSS is on a top plate*"
+} refused
+test capcc-net-garbled {a net name with a space is refused} {
+    refused {amret::capcc_check {capacitors {CA {units 4 nets {{T A} BA} bottom BA}}}} "*is not a plain net name*"
+} refused
+test capcc-units-garbled {a unit count that is no whole number is refused} {
+    refused {amret::capcc_check {capacitors {CA {units 4x nets {TA BA} bottom BA}}}} "*whole number of units, not '4x'*"
+} refused
+test capcc-key-unknown {an unknown key of a capacitor is refused} {
+    refused {amret::capcc_check {capacitors {CA {units 4 nets {TA BA} bottom BA top TA}}}} "*unknown key 'top' for capacitor CA*"
+} refused
+test capcc-parameter-unknown {an unknown parameter is refused} {
+    refused {amret::capcc_check [list capacitors $pair unit 10]} "*unknown capcc parameter 'unit'*"
+} refused
+test capcc-empty {an array without capacitors is refused} {
+    refused {amret::capcc_check {}} "*needs a list of capacitors*"
+} refused
+test capcc-rows-alone {rows without columns are refused} {
+    refused {amret::capcc_check [list capacitors $pair rows 2]} "*give both rows and columns*"
+} refused
+
+# Placement of the units
+proc centroids {placement} {
+    set sums {}
+    dict for {position name} $placement {
+        lassign [split $position ,] row column
+        dict lappend sums $name [list $row $column]
+    }
+    set result {}
+    foreach name [lsort [dict keys $sums]] {
+        set rows 0.0
+        set columns 0.0
+        set units [dict get $sums $name]
+        foreach unit $units {
+            set rows [expr {$rows + [lindex $unit 0]}]
+            set columns [expr {$columns + [lindex $unit 1]}]
+        }
+        lappend result $name [llength $units] \
+            [format %.3f [expr {$rows / [llength $units]}]] [format %.3f [expr {$columns / [llength $units]}]]
+    }
+    return $result
+}
+proc spans {placement name} {
+    set rows {}
+    set columns {}
+    dict for {position label} $placement {
+        if {$label ne $name} continue
+        lassign [split $position ,] row column
+        lappend rows $row
+        lappend columns $column
+    }
+    return [list [expr {[tcl::mathfunc::max {*}$rows] - [tcl::mathfunc::min {*}$rows]}] \
+        [expr {[tcl::mathfunc::max {*}$columns] - [tcl::mathfunc::min {*}$columns]}]]
+}
+
+test capcc-place-centroids {every op-amp capacitor has its units and its centroid at the centre} {
+    centroids [amret::capccPlace $opamp 6 7]
+} {C1 12 2.500 3.000 C2 12 2.500 3.000 Cf 6 2.500 3.000 Ch 6 2.500 3.000 Ct 6 2.500 3.000}
+test capcc-place-odd {the odd capacitor takes the centre, and the centre of a spare grid is a dummy} {
+    list [centroids [amret::capccPlace $oddPair 3 3]] [dict get [amret::capccPlace $pair 3 3] 1,1]
+} {{CA 5 1.000 1.000 CB 4 1.000 1.000} {}}
+test capcc-place-spread {each op-amp capacitor spans at least 4 of 6 rows and 5 of 7 columns} {
+    set placement [amret::capccPlace $opamp 6 7]
+    set narrow {}
+    foreach name {C1 C2 Ct Ch Cf} {
+        lassign [spans $placement $name] rows columns
+        if {$rows < 3 || $columns < 4} {
+            lappend narrow "$name $rows $columns"
+        }
+    }
+    set narrow
+} {}
+test capcc-place-repeat {the placement is the same every time} {
+    expr {[amret::capccPlace $opamp 6 7] eq [amret::capccPlace $opamp 6 7]}
+} 1
+
 cleanupTests

@@ -60,8 +60,11 @@ proc amret::union {args} {
 #
 # The result is the number of places that drc listall gives and the count
 # that drc list gives, because the first can miss what the second counts.
+# The full style is used, because the fast one leaves out rules such as the
+# via3 spacing under a stacked MIM plate (cap2m.8).
 proc amret::drcErrors {} {
     select top cell
+    drc style drc(full)
     drc on
     drc check
     drc catchup
@@ -517,3 +520,6 @@ proc amret::ringcell_draw {kind type w l} {
     amret::ringPort $supply $outer bottom [dict get [amret::guard_defaults] width] 4
     return $outer
 }
+
+# Capacitor array
+source [file join [file dirname [info script]] capcc.tcl]

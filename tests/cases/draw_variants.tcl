@@ -9,6 +9,9 @@ set variants {
     guard_n_box {amret::guard_draw {kind n around {0 0 2 5} width 0.5 clearance 0.5}}
     ring_p_device {amret::ringcell_draw p nfet_01v8 0.42 0.15}
     ring_n_device {amret::ringcell_draw n pfet_01v8 5 1}
+    capcc_odd {amret::capcc_draw {capacitors {CA {units 5 nets {TA BA} bottom BA} CB {units 4 nets {TB BB} bottom BB}}}}
+    capcc_narrow {amret::capcc_draw {w 1 l 3 capacitors {CA {units 4 nets {TA BA} bottom BA} CB {units 4 nets {TB BB} bottom BB}}}}
+    capcc_spare {amret::capcc_draw {rows 3 columns 4 capacitors {CA {units 6 nets {TA BA} bottom BA} CB {units 4 nets {TB BB} bottom BB}}}}
     diffusion_too_narrow {amret::rect ndiff 0 0 0.145 0.5}
 }
 
