@@ -7,17 +7,11 @@ set cases [file join $root tests cases]
 set work [file join $root build tests coupling]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+source [file join $root tests common.tcl]
 
 # A side with dummies must couple equally to both clocks, within this
 # many fF (0.018 fC for a full clock swing)
 set limit 0.01
-
-proc readFile {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Sum the coupling capacitors between each pair of nets, in fF
 proc couplings {text} {

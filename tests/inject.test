@@ -6,46 +6,10 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set caseDir [file join $root tests cases]
 set runDir [file join $root build tests inject]
+source [file join $root tests common.tcl]
 
 # A 30 % tolerance catches a factor of 2 either way and leaves room for the even split of channel charge, which holds only roughly at 100 ps edges.
 set tolerance 0.30
-
-set libraryLine ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-set numberPattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-proc readFile {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc writeFile {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Read one "name = number" figure
-proc readFigure {text name} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=(.*)\$" $line -> value]} {
-            lappend values [string trim $value]
-        }
-    }
-    if {[llength $values] == 0} {
-        error "figure $name is missing"
-    }
-    if {[llength $values] > 1} {
-        error "figure $name is printed [llength $values] times"
-    }
-    set value [lindex $values 0]
-    if {![regexp $::numberPattern $value]} {
-        error "figure $name is not a number: '$value'"
-    }
-    return [expr {double($value)}]
-}
 
 # Read a model parameter from showmod output
 proc readModelParameter {text instance parameter} {
@@ -123,36 +87,6 @@ proc estimateOverlapCharge {text} {
         set charge [expr {$charge + $feedthrough}]
     }
     return [list $charge $parts]
-}
-
-proc withinTolerance {simulated estimate tolerance} {
-    foreach value [list $simulated $estimate $tolerance] {
-        if {![regexp $::numberPattern $value]} {
-            error "not a number: '$value'"
-        }
-    }
-    if {$estimate == 0} {
-        error "an estimate of zero has no relative tolerance"
-    }
-    return [expr {abs($simulated - $estimate) <= $tolerance * abs($estimate)}]
-}
-
-# Run ngspice in the run folder on one thread
-proc runNgspice {deck} {
-    set log [file rootname $deck].log
-    file delete $log
-    writeFile [file join [file dirname $deck] .spiceinit] "set num_threads=1\n"
-    set here [pwd]
-    cd [file dirname $deck]
-    set failed [catch {exec -ignorestderr ngspice -b -o $log $deck} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $message"
-    }
-    if {![file exists $log]} {
-        error "ngspice wrote no log for $deck"
-    }
-    return [readFile $log]
 }
 
 proc benchDeck {root} {
