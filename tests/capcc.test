@@ -10,9 +10,9 @@ set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set capacitorParameters [file join $pdk sky130A libs.tech combined continuous parameters_cap_nom.spice]
 source [file join $root tests common.tcl]
 
-# The bench and the hand calculation read the same netlist, so they must
-# agree far closer than this; 0.5 % still catches a swapped plate, which
-# adds the bottom plate's other wiring (about 8 % on C1).
+# The bench and the hand calculation read the same netlist, so they agree
+# far closer than 0.5 %. A bench that read the driving source would add
+# the rest of a's wiring, 10.6 % on C1.
 set tolerance 0.005
 
 # Read a model parameter's nominal value from the kit's parameter file

@@ -2,7 +2,7 @@
 
 AMRET, the Analog Matched Replica-Element Toolkit, is a Tcl library of Magic layout generators for matched analog primitives on SKY130 (sky130A), and the switched-capacitor CDS precision op-amp that is built from them. Every primitive size that the op-amp uses is also built as a cell of its own, with a hand-written SPICE netlist, and signed off on its own.
 
-The generators run inside Magic as the Tcl package `amret` in lib/amret. The transmission gate and the guard rings are built now. The capacitor array, the matched pairs and mirrors, the clock generator and the op-amp follow, and signoff/pending lists every part of the specification that is still open.
+The generators run inside Magic as the Tcl package `amret` in lib/amret. The transmission gate, the guard rings and the common-centroid capacitor array are built now. The matched pairs and mirrors, the clock generator and the op-amp follow, and signoff/pending lists every part of the specification that is still open.
 
 ## Setting up
 
@@ -62,6 +62,19 @@ A width or length under the kit minimum (0.42 um, 0.15 um), a dummy narrower tha
 
 A closed ring of tap with contacts all round, around a box given as `{x1 y1 x2 y2}` in um: kind p is a p+ substrate ring (to VSS), kind n an n+ ring with the n-well under the ring and all that it surrounds (to VDD). Its parameters are kind, around, width (default 0.41 um, at least 0.29 um) and clearance (default 0.30 um, at least 0.30 um). It returns the ring's outer box.
 
+### amret::capcc
+
+A common-centroid array of cap_mim_m3_1 units for several capacitors, inside a complete ring of dummy units whose plates are tied to one net. Each capacitor is named with its unit count, its two nets and the net of its bottom plate (metal3). Its units are placed in pairs through the centre of the core, so its centroid is the centre of the array, and spread over the core.
+
+```
+amret::capcc_draw {rows 2 columns 4 capacitors {
+    CA {units 4 nets {TA BA} bottom BA}
+    CB {units 4 nets {TB BB} bottom BB}
+}}
+```
+
+Its parameters are capacitors, w and l of a unit (default 10 um, at least 1 um), rows and columns of the core (chosen when left out) and dummy (default VSS). An odd unit count needs a core with a centre unit, and only one capacitor can take it. Top-plate ports are on metal3 at the left edge and bottom-plate ports at the right edge. doc/capcc.rst describes the placement, the wiring and the extracted figures.
+
 ## Cells
 
 | Cell | Contents |
@@ -71,17 +84,20 @@ A closed ring of tap with contacts all round, around a box given as `{x1 y1 x2 y
 | amret_tgate_n | the same gate without dummies, for the injection bench |
 | amret_guard_p | an nfet of 2/0.5 um in a substrate ring |
 | amret_guard_n | a pfet of 2/0.5 um in a well ring |
+| amret_capcc_opamp | the op-amp's C1 and C2 (12 units each), Ct, Ch and Cf (6 units each) on a 6 x 7 core in an 8 x 9 ring of dummies |
+| amret_capcc_pair | two capacitors of 4 units on a 2 x 4 core in a 4 x 6 ring |
 
 Each cell has a build script in layout/ and a netlist in cells/. The build stops when Magic's DRC finds an error. Ports are labelled on metal1 in the top cell.
 
 ## Sign-off
 
-signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The benches of the second review of the plan are in signoff/review_benches.toml. Stretch rows are measured and printed and gate nothing.
+signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The benches of the second review of the plan are in signoff/review_benches.toml. The capacitor array's ratio bench is in signoff/capcc_benches.toml. Stretch rows are measured and printed and gate nothing.
 
 | Document | Contents |
 |---|---|
 | doc/tgate.rst | the transmission gate, its layout and its extracted figures |
 | doc/tgate_ratio.rst | the study of the gate's nfet to pfet ratio |
+| doc/capcc.rst | the capacitor array, its placement, its wiring and its extracted figures |
 | doc/design_review.rst | the project's review table of the architecture, and the changes to the plan |
 
 ## Tests
