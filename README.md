@@ -87,7 +87,7 @@ Its parameters are capacitors, w and l of a unit (default 10 um, at least 1 um),
 | amret_capcc_opamp | the op-amp's C1 and C2 (12 units each), Ct, Ch and Cf (6 units each) on a 6 x 7 core in an 8 x 9 ring of dummies |
 | amret_capcc_pair | two capacitors of 4 units on a 2 x 4 core in a 4 x 6 ring |
 
-Each cell has a build script in layout/ and a netlist in cells/. The build stops when Magic's DRC finds an error. Ports are labelled on metal1 in the top cell.
+Each cell has a build script in layout/ and a netlist in cells/. The build stops when Magic's DRC finds an error. Ports are labelled in the top cell, on metal1 in the gate and ring cells and on metal3 in the arrays.
 
 ## Sign-off
 
