@@ -6,7 +6,7 @@ CELLS = amret_tgate_s amret_tgate_a amret_tgate_n amret_guard_p amret_guard_n \
 	amret_capcc_opamp amret_capcc_pair
 LIBRARY = lib/amret/amret.tcl lib/amret/capcc.tcl lib/amret/pkgIndex.tcl layout/common.tcl
 
-.PHONY: all test check clean $(CELLS)
+.PHONY: all test check check-layout clean $(CELLS)
 
 all: $(CELLS)
 
@@ -21,10 +21,15 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 check: all
 	tclsh tests/run.tcl
 
-# Run the own tests, then the sign-off, and print what is still open
+# Check guard rings, dummy rings and dummy switches in the built layouts
+check-layout: all
+	AMRET_LAYOUTS="$(CELLS:%=build/gds/%.gds)" $(MAGIC) check/layout.tcl
+
+# Run the own tests and the layout check, then the sign-off, and print what is still open
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	signoff run signoff/amret.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

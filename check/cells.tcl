@@ -1,0 +1,13 @@
+# Cell declarations for the layout check
+
+# A transmission gate lists the sides (ports A and B) that carry dummies.
+# A capacitor array gives its size in units, dummy ring included.
+set cells {
+    amret_tgate_s {dummies {A B}}
+    amret_tgate_a {dummies A}
+    amret_tgate_n {dummies {}}
+    amret_guard_p {}
+    amret_guard_n {}
+    amret_capcc_opamp {array {rows 8 columns 9}}
+    amret_capcc_pair {array {rows 4 columns 6}}
+}

@@ -1,0 +1,53 @@
+Layout check
+============
+
+The layout check reads the built GDS of every cell in Magic and looks for what LVS cannot see: a guard ring that is open or missing, a dummy capacitor left out of an array's ring, and a transmission gate whose dummies are missing, misplaced or of the wrong width. Sign-off LVS drops shorted dummies, so their presence and size are checked here. The check reads drawn geometry and Magic's extraction of it, never the generators' bookkeeping.
+
+You run it on every cell of the Makefile with:
+
+::
+
+   make check-layout
+
+It prints one line starting with FAIL for each finding, with coordinates in um, and closes with "N passed, N failed", where N failed is the number of findings and N passed the number of checks that found nothing. It exits non-zero on any finding, on a layout that it cannot read, and when it was given no layout. `make test` runs it after the own tests.
+
+What is checked
+---------------
+
+Each file is read into Magic, the contents of every sky130_fd_sc_* cell are erased (standard cells carry their own taps), and the top cell is flattened and extracted in build/check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Finding
+   * - Every MOS gate outside standard cells is extracted as a device.
+     - nfet gate at (x, y) um in CELL is not extracted as a MOS device
+   * - Every nfet is enclosed by a closed p+ tap ring, and every pfet by a closed n+ tap ring inside nwell. The plane is cut along every tap edge and flooded from the border, so a gap of one grid step opens the ring.
+     - guard ring missing around nfet at (x, y) um in CELL
+   * - A transmission gate has one main nfet and one main pfet, and one dummy of each kind on each declared side (port A or B, labelled on metal1), at half the main device's width within 1 %, and no dummy elsewhere. A dummy is a device whose source and drain are one net.
+     - dummy nfet missing on side A of CELL
+   * - A capacitor array has the declared number of rows and columns of MIM units, counted on a grid fitted to the unit positions, and a unit at every position of its outer ring.
+     - dummy capacitor missing at row 0 column 3 in CELL
+   * - Each capacitor of an array (its units grouped by their two extracted nets, dummies left out) has its centroid at the centre of the array within a tenth of a pitch along each axis.
+     - centroid of vi1/a off centre by (0.111, 0.000) pitch in CELL
+   * - Every cell has a declaration.
+     - no declaration for CELL
+
+check/cells.tcl declares, for each cell, the sides of a transmission gate that carry dummies and the size of a capacitor array with its ring. A cell without gates or arrays is declared with an empty entry. Set AMRET_CELLS to read another table, as the tests do.
+
+On the cells of 2026-12-23 the check prints 115 passed, 0 failed in 0.5 s. The amret_capcc_opamp array reads 8 rows and 9 columns at 11.8 um by 11.5 um, with every capacitor's centroid at the centre.
+
+Faults
+------
+
+Two faults of signoff/amret.toml run this check. no_guard_ring replaces the ring of amret_guard_p by a small tap ring beside the device, so that the substrate is still tied and the cell passes Magic's DRC, and the check reports "guard ring missing". no_dummy_cap leaves one unit of the bottom row out of every array, and the check reports "dummy capacitor missing at row 0 column 3". Both patches are in tests/faults.
+
+Limits
+------
+
+- Only psubdiff and nsubdiff count as tap, so a ring of thick-oxide tap is reported missing.
+- Only cap_mim_m3_1 units are read. An array of cap_mim_m3_2 stops the check with an error.
+- A main device drawn as several fingers counts as several main devices, so the unit-finger gate needs the check to group its fingers first.
+- An inner position left empty is not reported by position. It shows as a shifted centroid or, in LVS, as a missing unit.
+- Units are grouped by the net names that Magic extracts, so two plates that are labelled alike but not wired together count as one capacitor here. LVS catches the open.

@@ -26,7 +26,7 @@ make          # builds every layout, GDS and netlist from source into build/
 make test     # runs the own tests, then signoff run signoff/amret.toml
 ```
 
-`make test` prints signoff/pending at its end. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make check` runs the own tests alone, `make clean` removes build/, and `make amret_tgate_s` builds one cell.
+`make test` also runs `make check-layout`, the layout check of guard rings, dummy capacitors and dummy switches (doc/layout_check.rst), and prints signoff/pending at its end. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make check` runs the own tests alone, `make clean` removes build/, and `make amret_tgate_s` builds one cell.
 
 ## Using the generators
 
@@ -98,6 +98,7 @@ signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an un
 | doc/tgate.rst | the transmission gate, its layout and its extracted figures |
 | doc/tgate_ratio.rst | the study of the gate's nfet to pfet ratio |
 | doc/capcc.rst | the capacitor array, its placement, its wiring and its extracted figures |
+| doc/layout_check.rst | the layout check, what it reads and what it reports |
 | doc/design_review.rst | the project's review table of the architecture, and the changes to the plan |
 
 ## Tests
