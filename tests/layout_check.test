@@ -10,13 +10,7 @@ set rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc]
 set check [file join $root check layout.tcl]
 set table [file join $cases layout_cells.tcl]
 file mkdir $work
-
-proc readFile {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root tests common.tcl]
 
 # Run the check in Magic with the given environment
 #
