@@ -400,7 +400,7 @@ proc amret::capcc_draw {parameters} {
     }
 
     # Top-plate tracks on metal4, out to their buses on the left
-    set index 1
+    set index 0
     set k 0
     foreach net $topNets {
         set x2 [expr {$leftBus - $k * $busPitch}]
@@ -412,11 +412,7 @@ proc amret::capcc_draw {parameters} {
             amret::rect metal4 $x1 [expr {$y - $trackHalf}] [expr {$right + $enclosure}] [expr {$y + $trackHalf}]
             lappend contacts [list via3 [expr {$x1 + 0.04}] [expr {$y - 0.16}] [expr {$x2 - 0.04}] [expr {$y + 0.16}]]
         }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $trackHalf}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $trackHalf}]
-        amret::rect metal3 $x1 $y1 $x2 $y2
-        amret::pin $net $x1 $y1 $x2 $y2 metal3 $index
-        incr index
+        amret::capccBus $net $x1 $x2 $ys [incr index]
         incr k
     }
 
@@ -435,11 +431,7 @@ proc amret::capcc_draw {parameters} {
             amret::rect metal2 [expr {-$extension}] [expr {$y - $lowHalf}] $x2 [expr {$y + $lowHalf}]
             lappend contacts [list via2 [expr {$x1 + 0.06}] [expr {$y - 0.14}] [expr {$x2 - 0.06}] [expr {$y + 0.14}]]
         }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $trackHalf}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $trackHalf}]
-        amret::rect metal3 $x1 $y1 $x2 $y2
-        amret::pin $net $x1 $y1 $x2 $y2 metal3 $index
-        incr index
+        amret::capccBus $net $x1 $x2 $ys [incr index]
         incr k
     }
 
@@ -450,4 +442,13 @@ proc amret::capcc_draw {parameters} {
     return [list [expr {$leftBus - [llength $topNets] * $busPitch + $capBusGap}] \
         [expr {-$enclosure}] [expr {$rightBus + [llength $bottomNets] * $busPitch - $capBusGap}] \
         [expr {$lastRow * $pitchY + $l + $enclosure}]]
+}
+
+# Draw a port's bus on metal3 across its tracks and label it
+proc amret::capccBus {net x1 x2 ys index} {
+    variable capTrack
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $capTrack / 2.0}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $capTrack / 2.0}]
+    amret::rect metal3 $x1 $y1 $x2 $y2
+    amret::pin $net $x1 $y1 $x2 $y2 metal3 $index
 }
