@@ -54,7 +54,7 @@ Layout
 
 Each unit is a capm plate over a metal3 bottom plate, which encloses it by 0.14 um and runs 0.45 um further out on the left. That strip holds the via2 of the bottom plate and, on a dummy, the via3 that ties the top plate down to it. Unrelated metal3 must stay 1.34 um from a capm (capm.11 in Magic's rules), which sets the pitch at 11.8 um across and 11.5 um up for 10 um units.
 
-Every row of the core carries one metal4 track for each top-plate net across all of its units, and a unit's MIM contact lies under the track of its own net only. Every row carries one metal2 track for each bottom-plate net and the dummy net under its units, and a unit's via2 lands on the track of its own net. The rows of the ring carry the dummy net's track alone. So no wire changes layer inside the array, and every unit of a capacitor sees the same tracks. The top-plate tracks end on metal3 buses at the left edge and the bottom-plate tracks on metal3 buses at the right edge, where the ports are labelled. The tracks follow the order in which the capacitors are named.
+Every row of the core carries one metal4 track for each top-plate net across all of its units, and a unit's MIM contact lies under the track of its own net only. Every row carries one metal2 track for each bottom-plate net and the dummy net under its units, and a unit's via2 lands on the track of its own net. The dummy net's track runs last, furthest from the dummy tie. The rows of the ring carry the dummy net's track alone. So no wire changes layer inside the array, and every unit of a capacitor sees the same tracks. The top-plate tracks end on metal3 buses at the left edge and the bottom-plate tracks on metal3 buses at the right edge, where the ports are labelled. The tracks follow the order in which the capacitors are named.
 
 Cells
 -----
@@ -117,38 +117,38 @@ benches/capcc_ratio.sp holds every net of amret_capcc_opamp at mid-supply, drive
      - fs
      - sf
    * - C1 (fF)
-     - 2492.3
-     - 2828.5
-     - 2179.3
-     - 2492.3
-     - 2492.3
+     - 2492.1
+     - 2828.3
+     - 2179.1
+     - 2492.1
+     - 2492.1
    * - C2 (fF)
-     - 2491.3
-     - 2827.5
-     - 2178.3
-     - 2491.3
-     - 2491.3
+     - 2491.0
+     - 2827.2
+     - 2178.0
+     - 2491.0
+     - 2491.0
    * - Cf (fF)
-     - 1245.7
-     - 1413.8
-     - 1089.2
-     - 1245.7
-     - 1245.7
+     - 1245.5
+     - 1413.6
+     - 1089.1
+     - 1245.5
+     - 1245.5
    * - C1/Cf
-     - 2.0007
-     - 2.0006
      - 2.0008
      - 2.0007
-     - 2.0007
+     - 2.0009
+     - 2.0008
+     - 2.0008
    * - C2/Cf
      - 1.9999
      - 1.9999
-     - 1.9998
      - 1.9999
      - 1.9999
+     - 1.9999
 
-Over 40 mismatch samples at tt, C1/Cf has a sigma of 0.00051 and C2/Cf one of 0.00055 (0.026 % and 0.027 %). The kit's model gives each 10 um unit a sigma of 0.046 %, so a 12-unit and a 6-unit capacitor should differ by 0.023 %, which 40 samples reproduce within their own scatter.
+Over 40 mismatch samples at tt, C1/Cf has a sigma of 0.00051 and C2/Cf one of 0.00055 (0.026 % and 0.027 %). The kit's model gives each 10 um unit a sigma of 0.046 %, so a 12-unit and a 6-unit capacitor should differ by 0.023 %. The 40 samples read 13 % higher than that, a little more than the 11 % standard error of a sigma taken from 40 samples.
 
-tests/capcc.test holds C1 at tt to a hand calculation: 12 units of 206.045 fF from the model's nominal capacitance per area and edge bias, plus the 19.77 fF of wiring between vi1 and a that the sign-off extraction gives, is 2492.31 fF, and the bench reads 2492.31 fF. The test fails outside 0.5 %. A bench that read the current of the driving source instead would add the rest of a's wiring, 264.5 fF or 10.6 %.
+tests/capcc.test holds C1 at tt to a hand calculation: 12 units of 206.045 fF from the model's nominal capacitance per area and edge bias, plus the 19.57 fF of wiring between vi1 and a that the sign-off extraction gives, is 2492.11 fF, and the bench reads 2492.11 fF. The test fails outside 0.5 %. A bench that read the current of the driving source instead would add the rest of a's wiring, 256.8 fF or 10.3 %.
 
-The wiring adds 19.8 fF to C1 (0.8 %), 18.7 fF to C2 and 9.5 fF to Cf, nearly in proportion, so C1/Cf reads 2.0007 and C2/Cf 1.9999. The largest couplings at the top plates are between neighbouring metal4 tracks (33 fF from vi1 to vref and 34 fF from vi2 to h), then 18 to 24 fF from each top-plate track to the bottom plates and dummies that it crosses. vi1 couples 8.7 fF to vi2. These load vi1 and vi2 with capacitance to low-impedance nodes, which lowers the op-amp's gain through Cs/(Cs + Cvi1), so the sizing script must count them in Cvi1.
+The wiring adds 19.6 fF to C1 (0.8 %), 18.4 fF to C2 and 9.3 fF to Cf, nearly in proportion, so C1/Cf reads 2.0008 and C2/Cf 1.9999. The largest couplings at the top plates are between neighbouring metal4 tracks (33 fF from vi1 to vref and 34 fF from vi2 to h), then 18 to 24 fF from each top-plate track to the bottom plates and dummies that it crosses. vi1 couples 8.7 fF to vi2. These load vi1 and vi2 with capacitance to low-impedance nodes, which lowers the op-amp's gain through Cs/(Cs + Cvi1), so the sizing script must count them in Cvi1.

@@ -12,7 +12,7 @@ source [file join $root tests common.tcl]
 
 # The bench and the hand calculation read the same netlist, so they agree
 # far closer than 0.5 %. A bench that read the driving source would add
-# the rest of a's wiring, 10.6 % on C1.
+# the rest of a's wiring, 10.3 % on C1.
 set tolerance 0.005
 
 # Read a model parameter's nominal value from the kit's parameter file

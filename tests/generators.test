@@ -110,7 +110,7 @@ set oddPair {CA {units 5 nets {TA BA} bottom BA} CB {units 4 nets {TB BB} bottom
 test capcc-opamp-grid {the op-amp array fills a 6 x 7 core, top and bottom nets apart} {
     set p [amret::capcc_check [list capacitors $opamp]]
     list [dict get $p rows] [dict get $p columns] [dict get $p topNets] [dict get $p bottomNets]
-} {6 7 {vi1 vref h vi2} {VSS a c t vu1 OUT}}
+} {6 7 {vi1 vref h vi2} {a c t vu1 OUT VSS}}
 test capcc-pair-grid {eight units take a 2 x 4 core} {
     set p [amret::capcc_check [list capacitors $pair]]
     list [dict get $p rows] [dict get $p columns]
@@ -151,6 +151,9 @@ test capcc-net-both-plates {a net on a top and a bottom plate is refused} {
     refused {amret::capcc_check {capacitors {CA {units 4 nets {TA BA} bottom BA} CB {units 4 nets {BA BB} bottom BB}}}} \
         "*net BA is on a top plate and on a bottom plate*"
 } refused
+test capcc-dummy-bottom {a bottom plate on the dummy net shares its track, which runs last} {
+    dict get [amret::capcc_check {capacitors {CA {units 4 nets {TA VSS} bottom VSS} CB {units 4 nets {TB BB} bottom BB}}}] bottomNets
+} {BB VSS}
 test capcc-dummy-on-top {the dummy net on a top plate is refused} {
     refused {amret::capcc_check {capacitors {CA {units 4 nets {VSS BA} bottom BA}}}} "*net VSS is on a top plate*"
 } refused

@@ -50,11 +50,11 @@ proc amret::capcc_check {parameters} {
     # Capacitors, their units and their plates
     set capacitors [dict get $p capacitors]
     amret::require [expr {[llength $capacitors] >= 2 && [llength $capacitors] % 2 == 0}] \
-        "capcc needs a list of capacitors, each a name and its {units N nets {TOP BOTTOM} bottom NET}"
+        "capcc needs a list of capacitors, each a name and its {units N nets {NET NET} bottom NET}"
     set total 0
     set odd {}
     set topNets {}
-    set bottomNets [list [dict get $p dummy]]
+    set bottomNets {}
     dict for {name capacitor} $capacitors {
         amret::require [expr {[llength $capacitor] % 2 == 0}] "capacitor $name is not a list of keys and values"
         foreach key [dict keys $capacitor] {
@@ -87,6 +87,10 @@ proc amret::capcc_check {parameters} {
             lappend bottomNets $bottom
         }
     }
+
+    # Put the dummy net last, so that its track runs furthest from the dummy tie
+    set dummy [dict get $p dummy]
+    set bottomNets [concat [lsearch -all -inline -not -exact $bottomNets $dummy] [list $dummy]]
 
     # Every net must sit on one kind of plate, because the two kinds leave on opposite edges
     foreach net $topNets {
