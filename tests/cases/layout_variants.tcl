@@ -102,23 +102,18 @@ proc shifted {positions from to} {
 set common [assign {TA BA} {1,1 2,3} {TB BB} {2,1 1,3} {TC BC} {1,2 2,2}]
 set block {2,2 2,3 2,4 3,2 3,3 3,4 4,2 4,3 4,4}
 
+# Draw an nfet in its ring and cut the ring's right side over a gap in um
+proc cutRing {gap} {
+    lassign [amret::ringcell_draw p nfet_01v8 2 0.5] x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    box values [amret::um [expr {$x2 - 0.5}]] [amret::um $middle] \
+        [amret::um [expr {$x2 + 0.1}]] [amret::um [expr {$middle + $gap}]]
+    erase psubdiff,psubdiffcont,locali
+}
+
 set variants [list \
-    ring_gap {
-        set outer [amret::ringcell_draw p nfet_01v8 2 0.5]
-        lassign $outer x1 y1 x2 y2
-        set middle [expr {($y1 + $y2) / 2.0}]
-        box values [amret::um [expr {$x2 - 0.5}]] [amret::um $middle] \
-            [amret::um [expr {$x2 + 0.1}]] [amret::um [expr {$middle + 0.17}]]
-        erase psubdiff,psubdiffcont,locali
-    } \
-    ring_gap_narrow {
-        set outer [amret::ringcell_draw p nfet_01v8 2 0.5]
-        lassign $outer x1 y1 x2 y2
-        set middle [expr {($y1 + $y2) / 2.0}]
-        box values [amret::um [expr {$x2 - 0.5}]] [amret::um $middle] \
-            [amret::um [expr {$x2 + 0.1}]] [amret::um [expr {$middle + 0.005}]]
-        erase psubdiff,psubdiffcont,locali
-    } \
+    ring_gap {cutRing 0.17} \
+    ring_gap_narrow {cutRing 0.005} \
     ring_left_out {
         amret::device_draw nfet_01v8 2 0.5
     } \
