@@ -10,4 +10,8 @@ set cells {
     amret_guard_n {}
     amret_capcc_opamp {array {rows 8 columns 9}}
     amret_capcc_pair {array {rows 4 columns 6}}
+    amret_pair_a1 {}
+    amret_mirror_n {}
+    amret_mirror_p {}
+    amret_row_a2 {}
 }

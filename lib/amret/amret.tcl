@@ -523,3 +523,6 @@ proc amret::ringcell_draw {kind type w l} {
 
 # Capacitor array
 source [file join [file dirname [info script]] capcc.tcl]
+
+# Rows, pairs and mirrors
+source [file join [file dirname [info script]] row.tcl]
