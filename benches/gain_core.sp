@@ -4,7 +4,7 @@
 * is a resistor that alterparam opens (1e15) or closes (1m), in series with
 * an inductor that keeps it out of the 1 Hz AC run.
 .param rsw=1m rsv=1e15 rh=1e15
-.param target=0.9 kservo=1e4 vbase=0.6
+.param target=0.9 kservo=300 vbase=0.6
 .param hold1=0.6 hold2=0.6 hold3=0
 
 Vdd vdd 0 {vdd}
@@ -76,8 +76,12 @@ echo "a2_sw = $a2sw"
 echo "idd_ua = $&total"
 
 * Gains at both output levels, set through the servo
+*
+* The servo starts from the switching point, so that its small gain is
+* enough to hold the output within 0.1 mV of its level.
 alterparam rsw=1e15
 alterparam rsv=1m
+alterparam vbase=$vsw1
 foreach level $low $high
   alterparam target=$level
   if $level < $high

@@ -5,5 +5,5 @@ build amret_mirror_n {
     set tracks [dict get $row tracks]
     amret::trackPin $tracks below IBIAS 1
     amret::trackPin $tracks below pbias 2
-    amret::ringPort VSS [dict get $row ring] bottom 0.41 3
+    amret::trackPin $tracks below VSS 3
 }

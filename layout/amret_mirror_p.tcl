@@ -10,5 +10,5 @@ build amret_mirror_p {
     foreach net {pbias vu1 vref out} {
         amret::trackPin $tracks below $net [incr index]
     }
-    amret::ringPort VDD [dict get $row ring] top 0.41 [incr index]
+    amret::trackPin $tracks below VDD [incr index]
 }

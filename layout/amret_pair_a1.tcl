@@ -7,5 +7,5 @@ build amret_pair_a1 {
     amret::trackPin $tracks above GB 2
     amret::trackPin $tracks below DA 3
     amret::trackPin $tracks below DB 4
-    amret::ringPort VSS [dict get $row ring] bottom 0.41 5
+    amret::trackPin $tracks below VSS 5
 }

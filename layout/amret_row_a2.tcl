@@ -5,5 +5,5 @@ build amret_row_a2 {
     set tracks [dict get $row tracks]
     amret::trackPin $tracks above vi2 1
     amret::trackPin $tracks below out 2
-    amret::ringPort VSS [dict get $row ring] bottom 0.41 3
+    amret::trackPin $tracks below VSS 3
 }

@@ -4,6 +4,7 @@ namespace eval amret {
     # Metal2 tracks beside a row
     variable trackWidth 0.32
     variable trackPitch 0.60
+    variable sourceWidth 1.0
 
     # Gate pad above the diffusion, as offsets from its top edge
     variable padBottom 0.22
@@ -15,6 +16,11 @@ namespace eval amret {
 # A unit is two fingers around one drain strip, with a source strip on
 # each side, so neighbouring units share their source.  A dummy finger at
 # each end has gate, source and drain on the source net.
+#
+# Every source strip has its own metal1 drop to a wide metal2 source track,
+# the track furthest from the row.  A shared local interconnect bus would
+# give the middle units a source some mV above the outer ones and upset the
+# ratios.
 
 proc amret::row_defaults {} {
     return {type nfet_01v8 w 1 l 0.5 units {A} gates {A G} drains {A D} source "" tie 1 flip 0
@@ -79,6 +85,7 @@ proc amret::rowShapes {p} {
     variable diffEnclosure
     variable trackWidth
     variable trackPitch
+    variable sourceWidth
     variable padBottom
     variable padTop
     set w [dict get $p w]
@@ -109,16 +116,13 @@ proc amret::rowShapes {p} {
     set shared [expr {[llength $gateNets] == 1}]
     set diode [expr {$shared && $gateNets in [lmap label $units {dict get $drains $label}]}]
 
-    # Tracks: drains below, then the source when it is not tied to the ring
+    # Tracks: drains below the row, then the source furthest out
     set below {}
     foreach label $units {
         set net [dict get $drains $label]
         if {$net ni $below} {
             lappend below $net
         }
-    }
-    if {!$tie} {
-        lappend below $source
     }
     set above [expr {$diode ? {} : $gateNets}]
     set trackY {}
@@ -127,6 +131,8 @@ proc amret::rowShapes {p} {
         dict set trackY below $net [expr {-0.72 - $index * $trackPitch}]
         incr index
     }
+    set sourceY [expr {-0.72 - ($index - 1) * $trackPitch - $trackWidth / 2.0 - 0.28 - $sourceWidth / 2.0}]
+    dict set trackY below $source $sourceY
     set index 0
     foreach net $above {
         dict set trackY above $net [expr {$w + $padTop + 0.30 + $index * $trackPitch}]
@@ -139,8 +145,6 @@ proc amret::rowShapes {p} {
     set diffLayer [dict get {nfet_01v8 ndiff pfet_01v8 pdiff} [dict get $p type]]
     set contactLayer [dict get {nfet_01v8 ndiffc pfet_01v8 pdiffc} [dict get $p type]]
     lappend shapes [list $diffLayer $left 0 $right $w]
-    set busLow -0.42
-    set busHigh -0.19
 
     # Strips: contact and local interconnect, then the way to each net
     set vias {}
@@ -156,14 +160,10 @@ proc amret::rowShapes {p} {
         }
         if {$role in {outer source}} {
             set net $source
-            if {$tie} {
-                set liLow $busLow
-            }
         } else {
             set net [dict get $drains $role]
         }
         lappend shapes [list locali [expr {$x - $half}] $liLow [expr {$x + $half}] $liHigh]
-        if {$role in {outer source} && $tie} continue
 
         # Strip down to its track on metal1, and up to the gate bus for a diode
         set y [dict get $trackY below $net]
@@ -176,10 +176,6 @@ proc amret::rowShapes {p} {
         lappend vias [list viali [expr {$x - 0.085}] $diffEnclosure [expr {$x + 0.085}] [expr {$w - $diffEnclosure}]]
         lappend vias [list via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]
     }
-    if {$tie} {
-        lappend shapes [list locali $left $busLow $right $busHigh]
-    }
-
     # Fingers: gate, pad and contact, then the pad's net
     set fingers [expr {$last}]
     set realLeft {}
@@ -236,7 +232,8 @@ proc amret::rowShapes {p} {
     foreach side {below above} {
         if {![dict exists $trackY $side]} continue
         dict for {net y} [dict get $trackY $side] {
-            lappend shapes [list metal2 $left [expr {$y - $trackWidth / 2.0}] $right [expr {$y + $trackWidth / 2.0}]]
+            set width [expr {$net eq $source && $side eq "below" ? $sourceWidth : $trackWidth}]
+            lappend shapes [list metal2 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]]
             lappend tracks [list $side $net $y]
         }
     }
@@ -247,7 +244,7 @@ proc amret::rowShapes {p} {
         set box [amret::union $box [lrange $shape 1 4]]
     }
     return [dict create shapes [concat $shapes $vias] box $box tracks $tracks \
-        left $left right $right tie $tie busLow $busLow busHigh $busHigh]
+        left $left right $right sourceY $sourceY]
 }
 
 # Map a point of the row's frame into the cell
@@ -292,10 +289,26 @@ proc amret::row_draw {parameters} {
     set kind [dict get {nfet_01v8 p pfet_01v8 n} [dict get $p type]]
     set outer [amret::guard_draw [dict create kind $kind around $box \
         width [dict get $p ring] clearance $clearance]]
-    if {[dict get $row tie]} {
+
+    # Run the source track over both sides of the ring and tie it there
+    if {[dict get $p tie]} {
+        variable sourceWidth
+        set ring [dict get $p ring]
         lassign [dict get $row box] x1 - x2
-        amret::rect locali {*}[amret::rowBox $p [list [expr {$x1 - $clearance - 0.05}] [dict get $row busLow] \
-            [expr {$x2 + $clearance + 0.05}] [dict get $row busHigh]]]
+        set y [dict get $row sourceY]
+        set outerLeft [expr {$x1 - $clearance - $ring}]
+        set outerRight [expr {$x2 + $clearance + $ring}]
+        set ends [list [expr {$x1 - $clearance - $ring / 2.0}] [expr {$x2 + $clearance + $ring / 2.0}]]
+        set shapes [list [list metal2 $outerLeft [expr {$y - $sourceWidth / 2.0}] $outerRight [expr {$y + $sourceWidth / 2.0}]]]
+        foreach x $ends {
+            lappend shapes [list metal1 [expr {$x - 0.16}] [expr {$y - 0.45}] [expr {$x + 0.16}] [expr {$y + 0.45}]]
+            lappend shapes [list viali [expr {$x - 0.085}] [expr {$y - 0.39}] [expr {$x + 0.085}] [expr {$y + 0.39}]]
+            lappend shapes [list via1 [expr {$x - 0.13}] [expr {$y - 0.39}] [expr {$x + 0.13}] [expr {$y + 0.39}]]
+        }
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            amret::rect $layer {*}[amret::rowBox $p [list $x1 $y1 $x2 $y2]]
+        }
     }
 
     set tracks {}
@@ -308,17 +321,16 @@ proc amret::row_draw {parameters} {
     return [dict create ring $outer tracks $tracks]
 }
 
-# Label a track as a port over its whole length
+# Label a track as a port at its middle
+#
+# The label is short, so that the port of an extracted netlist sits at the
+# middle of the row and the resistance of the track splits evenly.
 proc amret::trackPin {tracks side net index} {
     variable trackWidth
-    foreach track $tracks {
-        lassign $track trackSide trackNet y x1 x2
-        if {$trackSide eq $side && $trackNet eq $net} {
-            amret::pin $net $x1 [expr {$y - $trackWidth / 2.0}] $x2 [expr {$y + $trackWidth / 2.0}] metal2 $index
-            return
-        }
-    }
-    error "amret: no $side track for net $net"
+    lassign [amret::track $tracks $side $net] y x1 x2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    amret::pin $net [amret::snap [expr {$middle - 0.5}]] [expr {$y - $trackWidth / 2.0}] \
+        [amret::snap [expr {$middle + 0.5}]] [expr {$y + $trackWidth / 2.0}] metal2 $index
 }
 
 # Find a track's centre y and span
