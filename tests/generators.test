@@ -231,4 +231,105 @@ test capcc-place-repeat {the placement is the same every time} {
     expr {[amret::capccPlace $opamp 6 7] eq [amret::capccPlace $opamp 6 7]}
 } 1
 
+# Device rows, pairs and mirrors at and past each limit
+test row-defaults {defaults pass their own check, with the source on the ring's net} {
+    list [dict get [amret::row_check {}] source] [dict get [amret::row_check {type pfet_01v8}] source]
+} {VSS VDD}
+test row-width-limit {fingers of 0.42 um by 0.15 um are legal} {
+    dict get [amret::row_check {w 0.42 l 0.15}] w
+} 0.42
+test row-width-under {a finger of 0.415 um is refused} {
+    refused {amret::row_check {w 0.415}} "*row finger width 0.415 um is under the nfet_01v8 minimum of 0.42 um*"
+} refused
+test row-length-under {a pfet finger of 0.145 um is refused} {
+    refused {amret::row_check {type pfet_01v8 l 0.145}} "*row finger length 0.145 um is under the pfet_01v8 minimum*"
+} refused
+test row-type {a device that the kit's thin-oxide set does not hold is refused} {
+    refused {amret::row_check {type nfet_nokit}} "*unknown device 'nfet_nokit'*"
+} refused
+test row-no-gate {a unit without a gate net is refused} {
+    refused {amret::row_check {units {A B} gates {A G} drains {A D B E}}} "*unit B has no net in gates*"
+} refused
+test row-drain-on-source {a drain on the source net is refused} {
+    refused {amret::row_check {drains {A VSS}}} "*unit A has its drain on the source net VSS*"
+} refused
+test row-no-units {a row without units is refused} {
+    refused {amret::row_check {units {}}} "*at least one unit*"
+} refused
+test row-garbled {a garbled width and an unknown key are refused} {
+    list [refused {amret::row_check {w 1.0x}} "*w must be a number*"] \
+        [refused {amret::row_check {fingers 4}} "*unknown row parameter 'fingers'*"]
+} {refused refused}
+
+test pair-defaults {the default pair is ABBA} {
+    dict get [amret::pair_check {}] pattern
+} ABBA
+test pair-pattern-unknown {a pattern with a third device is refused} {
+    refused {amret::pair_check {pattern ABCA}} "*unknown pair pattern 'ABCA'*"
+} refused
+test pair-pattern-empty {an empty pattern is refused} {
+    refused {amret::pair_check {pattern {}}} "*unknown pair pattern ''*"
+} refused
+test pair-pattern-unequal {unequal units of A and B are refused, in both orders} {
+    list [refused {amret::pair_check {pattern AAB}} "*2 units of A and 1 of B*"] \
+        [refused {amret::pair_check {pattern ABB}} "*1 units of A and 2 of B*"]
+} {refused refused}
+test pair-width-under {a pair finger of 0.415 um is refused} {
+    refused {amret::pair_check {w 0.415}} "*width 0.415 um is under*"
+} refused
+test pair-drains {a pair whose drains are one net is refused} {
+    refused {amret::pair_check {da D db D}} "*two drains are one net*"
+} refused
+test pair-given-pattern {a given interleave is taken} {
+    dict get [amret::pairRow [amret::pair_check {pattern ABAB}]] units
+} {A B A B}
+
+test mirror-defaults {the default mirror centres its reference between its output's units} {
+    dict get [amret::mirrorRow [amret::mirror_check {}]] units
+} {OUT REF OUT}
+test mirror-odd {two nets with odd units cannot share the centre, in either order} {
+    list [refused {amret::mirror_check {ratios {REF 1 OUT 3}}} "*cannot centre REF and OUT*"] \
+        [refused {amret::mirror_check {ratios {REF 3 OUT 1}}} "*cannot centre REF and OUT*"]
+} {refused refused}
+test mirror-odd-output {an odd output takes the centre, then the reference and the output alternate outwards} {
+    dict get [amret::mirrorRow [amret::mirror_check {ratios {REF 2 OUT 3}}]] units
+} {OUT REF OUT REF OUT}
+test mirror-ratio-whole {a ratio that is not a whole number of units is refused} {
+    list [refused {amret::mirror_check {ratios {REF 1 OUT 1.5}}} "*ratio of OUT must be a whole number of units, not '1.5'*"] \
+        [refused {amret::mirror_check {ratios {REF 1 OUT 0}}} "*ratio of OUT must be a whole number*"]
+} {refused refused}
+test mirror-reference {a reference without a ratio is refused} {
+    refused {amret::mirror_check {reference R ratios {REF 1 OUT 2}}} "*reference R has no ratio*"
+} refused
+test mirror-no-output {a mirror without an output is refused} {
+    refused {amret::mirror_check {ratios {REF 1}}} "*at least one output*"
+} refused
+test mirror-length-under {a mirror finger of 0.145 um is refused} {
+    refused {amret::mirror_check {l 0.145}} "*length 0.145 um is under*"
+} refused
+test mirror-pattern-off-centre {a given pattern that moves a net off the centre is refused} {
+    refused {amret::mirror_check {ratios {REF 1 OUT 2} pattern {REF OUT OUT}}} "*does not centre REF*"
+} refused
+test mirror-pattern-count {a given pattern with the wrong units is refused} {
+    list [refused {amret::mirror_check {ratios {REF 1 OUT 2} pattern {OUT REF OUT OUT}}} "*4 units, the ratios 3*"] \
+        [refused {amret::mirror_check {ratios {REF 1 OUT 2} pattern {OUT OUT OUT}}} "*holds 0 units of REF*"]
+} {refused refused}
+
+# Centroid of each net of a row's units, in places from the left
+proc rowCentroids {units} {
+    set result {}
+    foreach net [lsort -unique $units] {
+        set places [lsearch -all -exact $units $net]
+        lappend result $net [llength $places] [format %.2f [expr {[tcl::mathop::+ {*}$places] / double([llength $places])}]]
+    }
+    return $result
+}
+
+test mirror-pattern-loads {the load mirror's own ratios centre every net without a given pattern} {
+    rowCentroids [amret::mirrorPattern {pbias 1 vu1 4 vref 4 out 6} pbias]
+} {out 6 7.00 pbias 1 7.00 vref 4 7.00 vu1 4 7.00}
+test mirror-pattern-even {an even row is filled from the middle pair out} {
+    amret::mirrorPattern {REF 2 A 2 B 2} REF
+} {B A REF REF A B}
+
 cleanupTests
