@@ -54,6 +54,8 @@ let value = v(vref)
 set vref = "$&value"
 let value = -i(vdd)
 set idd = "$&value"
+let value = (v(vref) - v(vu1)) * 1e6
+set vio = "$&value"
 let value = v(vdd) / 2 - 0.3
 set low = "$&value"
 let value = v(vdd) / 2 + 0.3
@@ -63,13 +65,12 @@ let value = mag(v(vu1) / v(vi1))
 set a1sw = "$&value"
 let value = mag(v(out) / v(vi2))
 set a2sw = "$&value"
-let vio = ($vref - $vsw1) * 1e6
-let vioa1 = vio / $a1sw
+let vioa1 = $vio / $a1sw
 let total = $idd * 1e6
 echo "vsw1_v = $vsw1"
 echo "vsw2_v = $vsw2"
 echo "vref_v = $vref"
-echo "vio_uv = $&vio"
+echo "vio_uv = $vio"
 echo "vio_a1_uv = $&vioa1"
 echo "a1_sw = $a1sw"
 echo "a2_sw = $a2sw"

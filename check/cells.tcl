@@ -10,8 +10,9 @@ set cells {
     amret_guard_n {}
     amret_capcc_opamp {array {rows 8 columns 9}}
     amret_capcc_pair {array {rows 4 columns 6}}
-    amret_pair_a1 {}
-    amret_mirror_n {}
-    amret_mirror_p {}
-    amret_row_a2 {}
+    amret_pair_a1 {rows 1}
+    amret_mirror_n {rows 1}
+    amret_mirror_p {rows 1}
+    amret_row_a2 {rows 1}
+    amret_gain_core {rows 4}
 }

@@ -23,6 +23,7 @@ namespace eval layoutcheck {
     variable tapNames {nfet p+ pfet n+}
     variable mimTypes {mimcap mimcapcontact}
     variable gatePattern {mos|^npd$|^npass$|^ppu$|sonos}
+    variable diffPattern {^(mv)?[np]diffc?$}
 }
 
 # Count results
@@ -138,6 +139,11 @@ proc layoutcheck::readDeclarations {path} {
                         if {![string is integer -strict $count] || $count < 1} {
                             error "declaration of $cell has $axis '$count', expected a whole number"
                         }
+                    }
+                }
+                rows {
+                    if {![string is integer -strict $value] || $value < 1} {
+                        error "declaration of $cell has rows '$value', expected a whole number of 1 or more"
                     }
                 }
                 default {
@@ -915,6 +921,112 @@ proc layoutcheck::checkArray {cell declared units} {
     }
 }
 
+# Find the rows of fingers
+#
+# A row is one island of diffusion and gate that carries two or more MOS
+# devices.  The result holds, for each row, its bounding box, the axis
+# along which its gates lie and its devices in order along that axis.
+
+proc layoutcheck::fingerRows {rects devices} {
+    variable gatePattern
+    variable diffPattern
+    set tiles {}
+    set gateTiles {}
+    dict for {type boxes} $rects {
+        if {[regexp $gatePattern $type]} {
+            lappend tiles {*}$boxes
+            lappend gateTiles {*}$boxes
+        } elseif {[regexp $diffPattern $type]} {
+            lappend tiles {*}$boxes
+        }
+    }
+    set gates [regions $gateTiles]
+
+    # Put each device on its island, centred on its gate
+    set rows {}
+    foreach island [lsort -integer -index {0 0} [lsort -integer -index {0 1} [regions $tiles]]] {
+        lassign $island box members
+        set fingers {}
+        foreach device $devices {
+            if {[dict get $device kind] ni {nfet pfet}} continue
+            set x [dict get $device x]
+            set y [dict get $device y]
+            if {![onTiles $x $y $members]} continue
+            set found ""
+            foreach gate $gates {
+                if {[onTiles $x $y [lindex $gate 1]]} {
+                    set found [lindex $gate 0]
+                    break
+                }
+            }
+            if {$found eq ""} {
+                error "the extracted [dict get $device kind] at [at $x $y] lies on no gate in the layout"
+            }
+            lassign $found x1 y1 x2 y2
+            lappend fingers [list [expr {$x1 + $x2}] [expr {$y1 + $y2}] $device]
+        }
+        if {[llength $fingers] < 2} continue
+
+        # Order the fingers along the axis of their spread
+        set xs [lsort -integer [lmap finger $fingers {lindex $finger 0}]]
+        set ys [lsort -integer [lmap finger $fingers {lindex $finger 1}]]
+        set axis [expr {[lindex $xs end] - [lindex $xs 0] >= [lindex $ys end] - [lindex $ys 0] ? "x" : "y"}]
+        set ordered [lsort -integer -index [expr {$axis eq "x" ? 0 : 1}] $fingers]
+        lappend rows [list $box $axis [lmap finger $ordered {lindex $finger 2}]]
+    }
+    return $rows
+}
+
+# Check the count of rows and the dummy at each end of every row
+
+proc layoutcheck::checkRows {cell declared rects devices} {
+    set rows [fingerRows $rects $devices]
+    set count [llength $rows]
+    foreach row $rows {
+        lassign $row box axis fingers
+        note "$cell: [dict get [lindex $fingers 0] kind] row of [llength $fingers] fingers\
+            at [at {*}[lrange $box 0 1]]"
+    }
+    if {$count != $declared} {
+        set noun [expr {$count == 1 ? "row" : "rows"}]
+        fail "$cell has $count $noun of two or more fingers, declared $declared"
+    } else {
+        pass
+    }
+
+    foreach row $rows {
+        lassign $row box axis fingers
+        set kind [dict get [lindex $fingers 0] kind]
+        set ends [expr {$axis eq "x" ? {left right} : {bottom top}}]
+
+        foreach end $ends device [list [lindex $fingers 0] [lindex $fingers end]] \
+                other [list [lindex $fingers end] [lindex $fingers 0]] {
+            # Compare with the inner fingers, or with the other end of a row of two
+            if {[llength $fingers] > 2} {
+                set reference [lrange $fingers 1 end-1]
+            } else {
+                set reference [list $other]
+            }
+            set widths [lsort -real -unique [lmap finger $reference {dict get $finger w}]]
+            set where "at the $end end of the $kind row at [at [dict get $device x] [dict get $device y]] in $cell"
+            set nets [dict get $device nets]
+            if {[llength [lsort -unique $nets]] != 1} {
+                set diffusion [lsort -unique [lrange $nets 1 end]]
+                fail "end dummy missing $where (gate on [lindex $nets 0],\
+                    diffusion on [join $diffusion { and }])"
+                continue
+            }
+            set width [dict get $device w]
+            if {[llength $widths] != 1 || $width != [lindex $widths 0]} {
+                set others [join [lmap value $widths {um $value}] { and }]
+                fail "end dummy missing $where (dummy [um $width] um wide, other fingers $others um)"
+                continue
+            }
+            pass
+        }
+    }
+}
+
 # Clear every cell out of Magic's memory
 
 proc layoutcheck::clearCells {} {
@@ -1066,6 +1178,9 @@ proc layoutcheck::checkLayout {path declarations} {
     }
     if {[dict exists $declared array]} {
         checkArray $cell [dict get $declared array] [mimUnits $cell $rects $devices]
+    }
+    if {[dict exists $declared rows]} {
+        checkRows $cell [dict get $declared rows] $rects $devices
     }
 }
 

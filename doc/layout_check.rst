@@ -1,7 +1,7 @@
 Layout check
 ============
 
-The layout check reads the built GDS of every cell in Magic and looks for what LVS cannot see: a guard ring that is open or missing, a dummy capacitor left out of an array's ring, and a transmission gate whose dummies are missing, misplaced or of the wrong width. Sign-off LVS drops shorted dummies, so their presence and size are checked here. The check reads drawn geometry and Magic's extraction of it, never the generators' bookkeeping.
+The layout check reads the built GDS of every cell in Magic and looks for what LVS cannot see: a guard ring that is open or missing, a dummy capacitor left out of an array's ring, a row of fingers without its end dummies, and a transmission gate whose dummies are missing, misplaced or of the wrong width. Sign-off LVS drops shorted dummies, so their presence and size are checked here. The check reads drawn geometry and Magic's extraction of it, never the generators' bookkeeping.
 
 You run it on every cell of the Makefile with:
 
@@ -31,12 +31,24 @@ Each file is read into Magic, the contents of every sky130_fd_sc_* cell are eras
      - dummy capacitor missing at row 0 column 3 in CELL
    * - Each capacitor of an array (its units grouped by their two extracted nets, dummies left out) has its centroid at the centre of the array within a tenth of a pitch along each axis.
      - centroid of vi1/a off centre by (0.111, 0.000) pitch in CELL
+   * - A cell declared with rows has that number of rows, each an island of diffusion with two or more gates.
+     - CELL has 1 row of two or more fingers, declared 2
+   * - The outermost device at each end of a row is a dummy. Its gate, source and drain are on one net, and its width equals that of the inner fingers.
+     - end dummy missing at the left end of the nfet row at (x, y) um in CELL
    * - Every cell has a declaration.
      - no declaration for CELL
 
-check/cells.tcl declares, for each cell, the sides of a transmission gate that carry dummies and the size of a capacitor array with its ring. A cell without gates or arrays is declared with an empty entry. Set AMRET_CELLS to read another table, as the tests do.
+check/cells.tcl declares, for each cell, the sides of a transmission gate that carry dummies, the size of a capacitor array with its ring and the number of rows of fingers. A cell without gates, arrays or rows is declared with an empty entry. Set AMRET_CELLS to read another table, as the tests do.
 
-On the cells of 2026-12-23 the check prints 115 passed, 0 failed in 0.5 s. The amret_capcc_opamp array reads 8 rows and 9 columns at 11.8 um by 11.5 um, with every capacitor's centroid at the centre.
+The row generator in lib/amret/row.tcl ends every row with a dummy finger whose gate, source and drain are on the source net. LVS drops that shorted device, so you declare the rows of a cell (for example amret_pair_a1 {rows 1}) to have this check look for it. A lone device in its own ring is no row and is not counted. The fingers of a row are ordered along the axis of their gates, and the first and the last must each be a dummy as wide as the inner fingers, or as the other end in a row of two. The widths are compared exactly in extracted units. A finding gives the end and a corner of the outermost gate, followed by the nets or the widths that are wrong, as in
+
+::
+
+   end dummy missing at the left end of the nfet row at (0.935, 0.000) um in row_left_out (gate on GA, diffusion on DA and VSS)
+
+When the dummy finger is not drawn, the outermost gate is that of the first unit. A rows value that is not a whole number of 1 or more stops the check before any layout is read.
+
+On the cells of 2026-12-23 the check prints 369 passed, 0 failed in 2 s. The amret_capcc_opamp array reads 8 rows and 9 columns at 11.8 um by 11.5 um, with every capacitor's centroid at the centre.
 
 Faults
 ------
@@ -50,4 +62,5 @@ Limits
 - Only cap_mim_m3_1 units are read. An array of cap_mim_m3_2 stops the check with an error.
 - A main device drawn as several fingers counts as several main devices, so the unit-finger gate needs the check to group its fingers first.
 - An inner position left empty is not reported by position. It shows as a shifted centroid or, in LVS, as a missing unit.
+- A row end passes whenever its gate, source and drain share a net, even when that net is not the row's source.
 - Units are grouped by the net names that Magic extracts, so two plates that are labelled alike but not wired together count as one capacitor here. LVS catches the open.

@@ -194,6 +194,29 @@ test core-currents {the bench's currents at tt match IBIAS times the mirror rati
     set results
 } -result {1 1 1 1 1}
 
+test core-vio-sweep {Vio from the bench at tt matches VREF minus the crossing of a DC sweep of A1} -body {
+    set netlist [file join $root build extracted amret_gain_core.spice]
+    set measured [readFigure [readFile [file join $runDir bench.log]] vio_uv]
+
+    # Sweep vi1 over 2 mV about VREF in 0.1 uV steps and find vu1 = vi1,
+    # with A2 closed on itself as in the bench
+    #
+    # VREF is read at the crossing too, because A1's current moves the
+    # shared VSS track and with it VREF by about 50 uV.
+    set body "Vdd vdd 0 1.8\nIbias vdd ibias 2u\n"
+    append body "xcore vi1 vu1 vref vi2 out ibias vdd 0 amret_gain_core\n"
+    append body "Vin vi1 0 0.6\nLsw2 out vi2 1e9\n.control\nop\nlet center = v(vref)\nset center = \"\$&center\"\n"
+    append body "let start = \$center - 1e-3\nlet stop = \$center + 1e-3\n"
+    append body "dc vin \$&start \$&stop 1e-7\n"
+    append body "meas dc crossing find v(vi1) when v(vu1)=v(vi1)\n"
+    append body "meas dc reference find v(vref) when v(vu1)=v(vi1)\n"
+    append body "let vio = (reference - crossing) * 1e6\necho \"sweep_vio_uv = \$&vio\"\n.endc\n.end\n"
+    puts "sweeping A1 open-loop on the extracted core"
+    set swept [readFigure [runCore sweep $netlist $body] sweep_vio_uv]
+    puts [format "bench %.3f uV, sweep %.3f uV" $measured $swept]
+    withinTolerance $measured $swept 0.05
+} -result 1
+
 test core-servo-miss {a bench whose servo cannot reach its level prints no gain there} -body {
     set netlist [file join $root build extracted amret_gain_core.spice]
 

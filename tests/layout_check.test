@@ -129,7 +129,7 @@ foreach line [split $message \n] {
 }
 test layout-variants-drawn {Magic drew every layout variant} {
     list $drawn $written
-} {0 35}
+} {0 44}
 
 # Make the inputs that Magic does not draw
 set guard [file join $root build gds amret_guard_p.gds]
@@ -173,6 +173,15 @@ foreach cell $built {
             [regexp -line "^FAIL .*\\m$cell\\M" $output] \
             [regexp -line "^$cell: \\d+ nfets" $output]
     } {1 0 1}
+}
+
+# Count the rows reported for each built cell that declares them
+set declared [apply {{path} {source $path; return $cells}} [file join $root check cells.tcl]]
+foreach cell $built {
+    if {![dict exists $declared $cell rows]} continue
+    test layout-built-rows-$cell "$cell shows as many rows of fingers as it declares" {
+        regexp -all -line "^$cell: \[np\]fet row of \\d+ fingers at " $output
+    } [dict get $declared $cell rows]
 }
 test layout-units {the output names the unit of its coordinates} {
     regexp -line {coordinates in um$} $output
@@ -287,6 +296,47 @@ test layout-array-no-plate {a unit without its metal3 plate is no unit, so its c
 test layout-array-no-units {a declared array without units fails} {
     outcome [variant arr_no_units]
 } {1 {{no capacitor units in arr_no_units, declared an array of 4 rows and 5 columns}}}
+
+# Rows of fingers
+puts "checking row faults"
+test layout-row-clean {a row with a dummy at each end passes} {
+    outcome [variant row_clean]
+} {0 {}}
+test layout-row-left-out {a row without its left dummy fails at the left end only} {
+    outcome [variant row_left_out]
+} {1 {{end dummy missing at the left end of the nfet row at (0.935, 0.000) um in row_left_out (gate on GA, diffusion on DA and VSS)}}}
+test layout-row-right-out {a row without its right dummy fails at the right end only} {
+    outcome [variant row_right_out]
+} {1 {{end dummy missing at the right end of the nfet row at (6.465, 0.000) um in row_right_out (gate on GA, diffusion on DA and VSS)}}}
+test layout-row-tied {a dummy whose gate is tied to the next finger fails} {
+    outcome [variant row_tied]
+} {1 {{end dummy missing at the left end of the nfet row at (0.145, 0.000) um in row_tied (gate on GA, diffusion on VSS)}}}
+test layout-row-narrow {a dummy 0.5 um narrower than the other fingers fails} {
+    outcome [variant row_narrow]
+} {1 {{end dummy missing at the right end of the nfet row at (7.255, 0.500) um in row_narrow (dummy 1.500 um wide, other fingers 2.000 um)}}}
+test layout-row-short {a cell with one row of the two it declares fails} {
+    outcome [variant row_short]
+} {1 {{row_short has 1 row of two or more fingers, declared 2}}}
+test layout-row-two {two rows, one of them flipped, pass} {
+    lassign [runCheck [list AMRET_LAYOUTS [variant row_two] AMRET_CELLS $table]] code output
+    list [summarize $code $output] [regexp -all -line {^row_two: nfet row of 10 fingers at } $output]
+} {{0 {}} 2}
+test layout-row-single {a lone device beside the row is no row} {
+    lassign [runCheck [list AMRET_LAYOUTS [variant row_and_single] AMRET_CELLS $table]] code output
+    list [summarize $code $output] [regexp -all -line {^row_and_single: nfet row of } $output]
+} {{0 {}} 1}
+test layout-row-turned {a row turned upright without its dummy at the bottom fails there} {
+    outcome [variant row_turned]
+} {1 {{end dummy missing at the bottom end of the nfet row at (2.600, -1.665) um in row_turned (gate on GA, diffusion on DA and VSS)}}}
+foreach value {0 -1 1.5 two {} {1 2}} {
+    set path [file join $work rows_garbled.tcl]
+    writeFile $path "set cells [list [dict create row_clean [dict create rows $value]]]\n"
+    test layout-rows-garbled-[string map {" " _} [expr {$value eq "" ? "empty" : $value}]] \
+            "a declaration of rows '$value' fails" {
+        outcome [variant row_clean] $path
+    } [list 1 [list "layout check stopped: declaration of row_clean has rows '$value',\
+        expected a whole number of 1 or more"]]
+}
 
 # Inputs that cannot be read
 puts "checking unreadable inputs"

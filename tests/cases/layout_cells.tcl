@@ -34,6 +34,15 @@ set cells {
     arr_centroid_inside_y {array {rows 7 columns 7}}
     arr_no_plate {array {rows 4 columns 5}}
     arr_no_units {array {rows 4 columns 5}}
+    row_clean {rows 1}
+    row_left_out {rows 1}
+    row_right_out {rows 1}
+    row_tied {rows 1}
+    row_narrow {rows 1}
+    row_short {rows 2}
+    row_two {rows 2}
+    row_and_single {rows 1}
+    row_turned {rows 1}
     empty_cell {}
     renamed {}
 }

@@ -97,6 +97,67 @@ proc shifted {positions from to} {
     return [lreplace $positions $index $index $to]
 }
 
+# Draw a pair of nfets in ABBA on one row and label its nets
+proc pairRow {args} {
+    set row [amret::pair_draw [dict merge {w 2 l 0.5 pattern ABBA} $args]]
+    set tracks [dict get $row tracks]
+    set index 0
+    foreach {side net} {above GA above GB below DA below DB below VSS} {
+        amret::trackPin $tracks $side $net [incr index]
+    }
+}
+
+# Find the first or last nfet gate along x, in internal units
+proc gate {which} {
+    box values -100000 -100000 100000 100000
+    select clear
+    select area nmos
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set x [expr {$which eq "first" ? $x1 : $x2 - 1}]
+    box values $x $y1 $x $y1
+    select chunk nmos
+    set result [select bbox]
+    select clear
+    return $result
+}
+
+# Find the next nfet gate to the right of a gate
+proc gateAfter {gate} {
+    lassign $gate x1 y1 x2 y2
+    box values $x2 $y1 100000 [expr {$y1 + 1}]
+    select area nmos
+    set x [lindex [select bbox] 0]
+    select clear
+    box values $x $y1 $x $y1
+    select chunk nmos
+    set result [select bbox]
+    select clear
+    return $result
+}
+
+# Take the poly off a gate, which leaves plain diffusion under it
+proc leaveOut {gate} {
+    cut poly {*}$gate
+}
+
+# Cut a gate's poly from its pad and join it to the next gate above the diffusion
+#
+# The poly runs 0.22 um above the diffusion to the pad, so the join and
+# the cut both fit in that stretch.
+proc tieToNext {gate} {
+    lassign $gate x1 y1 x2 y2
+    lassign [gateAfter $gate] - - next
+    cut poly $x1 [expr {$y2 + 24}] $x2 [expr {$y2 + 40}]
+    fill poly $x1 [expr {$y2 + 6}] $next [expr {$y2 + 18}]
+}
+
+# Cut the diffusion of a gate and the strip right of it from the bottom
+proc narrowEnd {gate by} {
+    lassign $gate x1 y1 x2 y2
+    cut ndiff,ndiffc $x1 $y1 100000 [expr {$y1 + round($by / 0.005)}]
+}
+
 # Place three common-centroid pairs in a 4 by 5 array, and a 3 by 3 block
 # about the centre of a 7 by 7 one
 set common [assign {TA BA} {1,1 2,3} {TB BB} {2,1 1,3} {TC BC} {1,2 2,2}]
@@ -227,6 +288,44 @@ set variants [list \
     } \
     undeclared_cell {
         amret::ringcell_draw p nfet_01v8 2 0.5
+    } \
+    row_clean {
+        pairRow
+    } \
+    row_left_out {
+        pairRow
+        leaveOut [gate first]
+    } \
+    row_right_out {
+        pairRow
+        leaveOut [gate last]
+    } \
+    row_tied {
+        pairRow
+        tieToNext [gate first]
+    } \
+    row_narrow {
+        pairRow
+        narrowEnd [gate last] 0.5
+    } \
+    row_short {
+        pairRow
+    } \
+    row_two {
+        pairRow
+        pairRow at {0 -12} flip 1
+    } \
+    row_and_single {
+        amret::ringcell_draw p nfet_01v8 2 0.5
+        pairRow at {12 0}
+    } \
+    row_turned {
+        pairRow
+        leaveOut [gate last]
+        box values -100000 -100000 100000 100000
+        select area
+        rotate 90
+        select clear
     } \
     empty_cell {} \
 ]
