@@ -2,7 +2,7 @@
 
 AMRET, the Analog Matched Replica-Element Toolkit, is a Tcl library of Magic layout generators for matched analog primitives on SKY130 (sky130A), and the switched-capacitor CDS precision op-amp that is built from them. Every primitive size that the op-amp uses is also built as a cell of its own, with a hand-written SPICE netlist, and signed off on its own.
 
-The generators run inside Magic as the Tcl package `amret` in lib/amret. The transmission gate, the guard rings and the common-centroid capacitor array are built now. The matched pairs and mirrors, the clock generator and the op-amp follow, and signoff/pending lists every part of the specification that is still open.
+The generators run inside Magic as the Tcl package `amret` in lib/amret. The transmission gate, the guard rings, the common-centroid capacitor array, the matched pairs and mirrors, and the amplifier stages with their bias are built now. The clock generator and the op-amp follow, and signoff/pending lists every part of the specification that is still open.
 
 ## Setting up
 
@@ -75,6 +75,17 @@ amret::capcc_draw {rows 2 columns 4 capacitors {
 
 Its parameters are capacitors, w and l of a unit (default 10 um, at least 1 um), rows and columns of the core (chosen when left out) and dummy (default VSS). An odd unit count needs a core with a centre unit, and only one capacitor can take it. Top-plate ports are on metal3 at the left edge and bottom-plate ports at the right edge. doc/capcc.rst describes the placement, the wiring and the extracted figures.
 
+### amret::row, amret::pair and amret::mirror
+
+amret::row draws a row of unit fingers on one diffusion island, inside a guard ring of its own kind. A unit is two fingers around a drain strip, neighbouring units share a source strip, and a dummy finger at each end has its gate, source and drain on the source net. Drains and separate gates have metal2 tracks, and every source strip drops to a 1 um metal2 source track tied to the ring. amret::pair interleaves two equal devices in a pattern of A and B (default ABBA). amret::mirror places a diode-connected reference and its outputs, at whole ratios of units, about the centre of the row.
+
+```
+amret::pair_draw {w 6 l 2 pattern ABBA ga vi1 gb vref da vu1 db vref}
+amret::mirror_draw {type pfet_01v8 w 2 l 3 reference pbias ratios {pbias 1 vu1 4 vref 4 out 6}}
+```
+
+A finger under the kit minimum, an unknown pattern, unequal units of A and B, a ratio that is not a whole number, and two nets with odd units, which the row cannot centre, are refused. The draw procedures return the ring's box and the tracks, for wiring at the level above. doc/gain_core.rst gives every parameter.
+
 ## Cells
 
 | Cell | Contents |
@@ -86,18 +97,24 @@ Its parameters are capacitors, w and l of a unit (default 10 um, at least 1 um),
 | amret_guard_n | a pfet of 2/0.5 um in a well ring |
 | amret_capcc_opamp | the op-amp's C1 and C2 (12 units each), Ct, Ch and Cf (6 units each) on a 6 x 7 core in an 8 x 9 ring of dummies |
 | amret_capcc_pair | two capacitors of 4 units on a 2 x 4 core in a 4 x 6 ring |
+| amret_pair_a1 | the input pair of A1 and A3, 4 fingers of 6/2 um each, ABBA |
+| amret_mirror_n | the NMOS bias mirror, IBIAS diode and a 1:2 output, fingers of 2/4 um |
+| amret_mirror_p | the PMOS load mirror, reference and outputs at 1:4:4:6, fingers of 2/3 um |
+| amret_row_a2 | A2's input device, 6 fingers of 6/2 um |
+| amret_gain_core | A1, A2 and A3 with their bias, ports vi1, vu1, vref, vi2, out, IBIAS, VDD and VSS |
 
-Each cell has a build script in layout/ and a netlist in cells/. The build stops when Magic's DRC finds an error. Ports are labelled in the top cell, on metal1 in the gate and ring cells and on metal3 in the arrays.
+Each cell has a build script in layout/ and a netlist in cells/. The build stops when Magic's DRC finds an error. Ports are labelled in the top cell, on metal1 in the gate and ring cells, on metal3 in the arrays and on metal2 in the rows and the gain core.
 
 ## Sign-off
 
-signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The benches of the second review of the plan are in signoff/review_benches.toml. The capacitor array's ratio bench is in signoff/capcc_benches.toml. Stretch rows are measured and printed and gate nothing.
+signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The benches of the second review of the plan are in signoff/review_benches.toml. The capacitor array's ratio bench is in signoff/capcc_benches.toml, and the gain core's bench (gains, VREF, branch currents, and the sigma of Vio/A1 over 40 samples) in signoff/gain_core_benches.toml. Stretch rows are measured and printed and gate nothing.
 
 | Document | Contents |
 |---|---|
 | doc/tgate.rst | the transmission gate, its layout and its extracted figures |
 | doc/tgate_ratio.rst | the study of the gate's nfet to pfet ratio |
 | doc/capcc.rst | the capacitor array, its placement, its wiring and its extracted figures |
+| doc/gain_core.rst | the rows, pairs and mirrors, the gain stages and their bias, and their extracted figures |
 | doc/layout_check.rst | the layout check, what it reads and what it reports |
 | doc/design_review.rst | the project's review table of the architecture, and the changes to the plan |
 
