@@ -250,3 +250,31 @@ The changes to the plan were reviewed apart from their design. The review starte
      - The Phases section of the architecture says that equal charges on a and c cancel. They add, as vi1 receives C1 (qa + qc) / (C1 + C2).
      - Minor
      - Fixed in Changes to the plan (Charge on a and c).
+
+Gain stages and bias
+--------------------
+
+The gain core (doc/gain_core.rst) departs from the plan's branch table. The load mirror is one common-centroid row of two-finger units, where only the reference can have an odd count, so A1 and A3 carry 16 uA (4 units) instead of 13 uA, and A2 24 uA (6 units). The A1 and A3 pair is 4 fingers of 6 um / 2 um for each device, with load fingers of 2 um / 3 um, sized for a Vio/A1 sigma under 10 uV. The change was reviewed apart from its design. The review started from the requirements, the architecture and the changed sizes, and ran the schematic core in ngspice at the five corners and at the crossings, alone and inside a whole op-amp with ideal capacitors, the plan's phases, and either ideal switches or the project's schematic gate cells (S3 drawn as amret_tgate_s, not as unit fingers). Its runs were made on 2026-12-23 in a folder of its own outside the project. It did not run the extracted core, the unit-finger S3, a real clock generator, noise, or mismatch at sf, fs and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - Row
+     - Finding
+     - Severity
+     - Done
+   * - G1
+     - At the slow and cold crossing (ss, 1.62 V, -40 C) amret_tgate_a conducts poorly near mid-supply, 385 kOhm at 0.81 V and 738 kOhm at 0.91 V, a time constant of 1 to 1.8 us with C1 against the 240 ns that phi1s is high. The whole op-amp with real gates reads 43.8 dB CMRR there, and 81.3 dB with ideal switches, so the stages are not the cause.
+     - Serious
+     - Open. It belongs to the switches and the input network (step 4 of the order of work) and to the crossings, whose pending row bench:crossings stays listed. Low-Vt devices, a wider pfet or boosted gate drive are the levers named.
+   * - G2
+     - The 16 ns lag difference of the V1 and V2 sampling paths is met with ideal switches except at ss (14.2 / 16.0 / 13.9 / 14.2 / 14.3 ns at tt / ss / ff / fs / sf), better than the plan's doubled pair. The larger A1 gate costs about 1.8 ns. With the gate cells as S1 and S2 it reads 18.2 / 20.1 / 13.9 / 15.0 / 17.5 ns (CMRR 76.1 to 80.4 dB in the short form, 77.6 dB in the full form at ss), so the 70 dB row still holds but the budget is missed. A 5.7 kOhm resistor between vref and C2 gave 6.8 ns and 83.8 dB at ss in one case.
+     - Moderate
+     - Open for the sizing script, which checks the lag with ngspice (step 5). The resistor must still be run at fs, sf, the crossings and against the settling of phi2.
+   * - G3
+     - A1's loop time constant in phi2 is 30.7 ns at tt and 37.2 ns at ss with ideal switches, and 50.9 ns at ss with the gate cells, against the plan's 35 ns. About 0.9 % is left unsettled when phi2e falls, and no row fails. A2's loop in phi1 with 5 pF reads 47 to 55 ns, over its 40 ns budget but under the 72 to 89 ns that the plan records.
+     - Minor
+     - Listed here. The budget is to be set from these figures when the sizing script runs.
+
+The review found the rest sound. Every device of the core stays in saturation at both output levels at every corner and crossing that it ran, the smallest margin being 0.144 V on the NMOS mirror at ss, 1.62 V, -40 C. The core draws 59.5 to 62.6 uA, IBIAS included, which leaves room for the clock generator within the plan's 70 uA. The bias chain starts from 0 V, and the buffer settles within 10 uV in 9 to 11 periods from either rail at tt, ss and ff. A diode drawn at a quarter width draws 156 to 258 uA, so the bias_missized fault will be caught. The Vio/A1 sigma over 40 samples is 4.95 / 5.53 / 4.84 uV at tt / ss (1.62 V, 125 C) / ff (1.98 V, -40 C) on the schematic, against 5.21 uV at tt on the extracted core.
