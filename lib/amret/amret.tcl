@@ -89,6 +89,15 @@ proc amret::number {name value} {
     return $value
 }
 
+# Merge parameters over a generator's defaults, refusing unknown keys
+proc amret::parameters {generator parameters} {
+    set defaults [amret::${generator}_defaults]
+    foreach key [dict keys $parameters] {
+        amret::require [dict exists $defaults $key] "unknown $generator parameter '$key'"
+    }
+    return [dict merge $defaults $parameters]
+}
+
 proc amret::checkDevice {type w l what} {
     variable device
     amret::require [dict exists $device $type] "unknown device '$type' for $what"
@@ -113,10 +122,7 @@ proc amret::tgate_defaults {} {
 }
 
 proc amret::tgate_check {parameters} {
-    set p [dict merge [amret::tgate_defaults] $parameters]
-    foreach key [dict keys $parameters] {
-        amret::require [dict exists [amret::tgate_defaults] $key] "unknown tgate parameter '$key'"
-    }
+    set p [amret::parameters tgate $parameters]
     foreach key {wn wp l ring clearance} {
         amret::number $key [dict get $p $key]
         amret::onGrid $key [dict get $p $key]
@@ -406,10 +412,7 @@ proc amret::checkRing {width clearance} {
 }
 
 proc amret::guard_check {parameters} {
-    set p [dict merge [amret::guard_defaults] $parameters]
-    foreach key [dict keys $parameters] {
-        amret::require [dict exists [amret::guard_defaults] $key] "unknown guard parameter '$key'"
-    }
+    set p [amret::parameters guard $parameters]
     set kinds {p n}
     amret::require [expr {[dict get $p kind] in $kinds}] \
         "unknown ring kind '[dict get $p kind]', expected p (substrate, VSS) or n (well, VDD)"

@@ -28,10 +28,7 @@ proc amret::netName {name what} {
 
 proc amret::capcc_check {parameters} {
     variable mimWidthMin
-    set p [dict merge [amret::capcc_defaults] $parameters]
-    foreach key [dict keys $parameters] {
-        amret::require [dict exists [amret::capcc_defaults] $key] "unknown capcc parameter '$key'"
-    }
+    set p [amret::parameters capcc $parameters]
     foreach key {w l} {
         amret::number $key [dict get $p $key]
         amret::onGrid $key [dict get $p $key]

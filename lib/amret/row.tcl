@@ -28,10 +28,7 @@ proc amret::row_defaults {} {
 }
 
 proc amret::row_check {parameters} {
-    set p [dict merge [amret::row_defaults] $parameters]
-    foreach key [dict keys $parameters] {
-        amret::require [dict exists [amret::row_defaults] $key] "unknown row parameter '$key'"
-    }
+    set p [amret::parameters row $parameters]
     set type [dict get $p type]
     amret::require [expr {$type in {nfet_01v8 pfet_01v8}}] \
         "unknown device '$type', expected nfet_01v8 or pfet_01v8"
@@ -209,9 +206,9 @@ proc amret::rowShapes {p} {
         # Separate gates: each pad up to its own track
         set label [lindex $units [expr {($k - 1) / 2}]]
         set y [dict get $trackY above [dict get $gates $label]]
-        lappend shapes [list metal1 [expr {$center - 0.16}] [expr {$w + 0.24}] [expr {$center + 0.16}] [expr {$y + 0.16}]]
-        lappend vias [list viali [expr {$center - 0.085}] [expr {$w + 0.30}] [expr {$center + 0.085}] [expr {$w + 0.47}]]
-        lappend vias [list via1 [expr {$center - 0.13}] [expr {$y - 0.13}] [expr {$center + 0.13}] [expr {$y + 0.13}]]
+        lassign [amret::gateStub $center $w $y] metal contacts
+        lappend shapes $metal
+        lappend vias {*}$contacts
     }
 
     # Shared gate: one bus across the pads, and one way up unless a diode feeds it
@@ -221,9 +218,9 @@ proc amret::rowShapes {p} {
             set middle [expr {[llength $units] / 2}]
             set center [expr {(2 * $middle + 1) * $pitch + $half + $gap + $l / 2.0}]
             set y [dict get $trackY above [lindex $gateNets 0]]
-            lappend shapes [list metal1 [expr {$center - 0.16}] [expr {$w + 0.24}] [expr {$center + 0.16}] [expr {$y + 0.16}]]
-            lappend vias [list viali [expr {$center - 0.085}] [expr {$w + 0.30}] [expr {$center + 0.085}] [expr {$w + 0.47}]]
-            lappend vias [list via1 [expr {$center - 0.13}] [expr {$y - 0.13}] [expr {$center + 0.13}] [expr {$y + 0.13}]]
+            lassign [amret::gateStub $center $w $y] metal contacts
+            lappend shapes $metal
+            lappend vias {*}$contacts
         }
     }
 
@@ -245,6 +242,15 @@ proc amret::rowShapes {p} {
     }
     return [dict create shapes [concat $shapes $vias] box $box tracks $tracks \
         left $left right $right sourceY $sourceY]
+}
+
+# Metal1 from a gate pad at x up to its track at y, with both contacts
+proc amret::gateStub {x w y} {
+    set metal [list metal1 [expr {$x - 0.16}] [expr {$w + 0.24}] [expr {$x + 0.16}] [expr {$y + 0.16}]]
+    set contacts [list \
+        [list viali [expr {$x - 0.085}] [expr {$w + 0.30}] [expr {$x + 0.085}] [expr {$w + 0.47}]] \
+        [list via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]]
+    return [list $metal $contacts]
 }
 
 # Map a point of the row's frame into the cell
@@ -355,10 +361,7 @@ proc amret::pair_defaults {} {
 }
 
 proc amret::pair_check {parameters} {
-    set p [dict merge [amret::pair_defaults] $parameters]
-    foreach key [dict keys $parameters] {
-        amret::require [dict exists [amret::pair_defaults] $key] "unknown pair parameter '$key'"
-    }
+    set p [amret::parameters pair $parameters]
     set pattern [dict get $p pattern]
     amret::require [regexp {^[AB]+$} $pattern] \
         "unknown pair pattern '$pattern', expected a string of A and B such as ABBA"
@@ -400,10 +403,7 @@ proc amret::mirror_defaults {} {
 }
 
 proc amret::mirror_check {parameters} {
-    set p [dict merge [amret::mirror_defaults] $parameters]
-    foreach key [dict keys $parameters] {
-        amret::require [dict exists [amret::mirror_defaults] $key] "unknown mirror parameter '$key'"
-    }
+    set p [amret::parameters mirror $parameters]
     set ratios [dict get $p ratios]
     amret::require [expr {[llength $ratios] >= 4 && [llength $ratios] % 2 == 0}] \
         "mirror ratios must name the reference and at least one output, each with its units, not '$ratios'"
