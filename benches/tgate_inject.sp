@@ -64,6 +64,32 @@ xboth_rc_floating_high top_both_rc_floating_high b_both_rc_floating_high ck ckb 
 xdrive_both_rc_floating_high b_both_rc_floating_high rc level={high}
 xcap_both_rc_floating_high top_both_rc_floating_high plate_both_rc_floating_high floating
 
+* Dummies on both sides, unit fingers
+xunit_ideal_held_low top_unit_ideal_held_low b_unit_ideal_held_low ck ckb vdd 0 amret_tgate_u
+xdrive_unit_ideal_held_low b_unit_ideal_held_low ideal level={low}
+xcap_unit_ideal_held_low top_unit_ideal_held_low plate_unit_ideal_held_low held
+xunit_ideal_held_high top_unit_ideal_held_high b_unit_ideal_held_high ck ckb vdd 0 amret_tgate_u
+xdrive_unit_ideal_held_high b_unit_ideal_held_high ideal level={high}
+xcap_unit_ideal_held_high top_unit_ideal_held_high plate_unit_ideal_held_high held
+xunit_ideal_floating_low top_unit_ideal_floating_low b_unit_ideal_floating_low ck ckb vdd 0 amret_tgate_u
+xdrive_unit_ideal_floating_low b_unit_ideal_floating_low ideal level={low}
+xcap_unit_ideal_floating_low top_unit_ideal_floating_low plate_unit_ideal_floating_low floating
+xunit_ideal_floating_high top_unit_ideal_floating_high b_unit_ideal_floating_high ck ckb vdd 0 amret_tgate_u
+xdrive_unit_ideal_floating_high b_unit_ideal_floating_high ideal level={high}
+xcap_unit_ideal_floating_high top_unit_ideal_floating_high plate_unit_ideal_floating_high floating
+xunit_rc_held_low top_unit_rc_held_low b_unit_rc_held_low ck ckb vdd 0 amret_tgate_u
+xdrive_unit_rc_held_low b_unit_rc_held_low rc level={low}
+xcap_unit_rc_held_low top_unit_rc_held_low plate_unit_rc_held_low held
+xunit_rc_held_high top_unit_rc_held_high b_unit_rc_held_high ck ckb vdd 0 amret_tgate_u
+xdrive_unit_rc_held_high b_unit_rc_held_high rc level={high}
+xcap_unit_rc_held_high top_unit_rc_held_high plate_unit_rc_held_high held
+xunit_rc_floating_low top_unit_rc_floating_low b_unit_rc_floating_low ck ckb vdd 0 amret_tgate_u
+xdrive_unit_rc_floating_low b_unit_rc_floating_low rc level={low}
+xcap_unit_rc_floating_low top_unit_rc_floating_low plate_unit_rc_floating_low floating
+xunit_rc_floating_high top_unit_rc_floating_high b_unit_rc_floating_high ck ckb vdd 0 amret_tgate_u
+xdrive_unit_rc_floating_high b_unit_rc_floating_high rc level={high}
+xcap_unit_rc_floating_high top_unit_rc_floating_high plate_unit_rc_floating_high floating
+
 * Dummies on side A only
 xsingle_ideal_held_low top_single_ideal_held_low b_single_ideal_held_low ck ckb vdd 0 amret_tgate_a
 xdrive_single_ideal_held_low b_single_ideal_held_low ideal level={low}
@@ -122,7 +148,7 @@ tran 100p 76n
 
 * Print the charge left at each level and its change, in fC
 let last = length(time) - 1
-foreach gate both single none
+foreach gate both unit single none
   foreach drive ideal rc
     foreach plate held floating
       let low = v(top_{$gate}_{$drive}_{$plate}_low, plate_{$gate}_{$drive}_{$plate}_low)

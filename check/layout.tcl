@@ -141,15 +141,18 @@ proc layoutcheck::readDeclarations {path} {
                         }
                     }
                 }
-                rows {
+                rows - fingers {
                     if {![string is integer -strict $value] || $value < 1} {
-                        error "declaration of $cell has rows '$value', expected a whole number of 1 or more"
+                        error "declaration of $cell has $key '$value', expected a whole number of 1 or more"
                     }
                 }
                 default {
                     error "declaration of $cell has unknown key '$key'"
                 }
             }
+        }
+        if {[dict exists $entry fingers] && ![dict exists $entry dummies]} {
+            error "declaration of $cell gives fingers but no dummy sides"
         }
     }
     return $cells
@@ -588,9 +591,43 @@ proc layoutcheck::checkRings {cell rects devices} {
     }
 }
 
+# Group the fingers of a gate's main device
+#
+# The result is half the width of the whole device, or empty after a
+# finding.  Every finger must join A to B under one gate, at one width.
+
+proc layoutcheck::mainHalf {cell kind fingers mains} {
+    variable widthTolerance
+    if {[llength $mains] != $fingers} {
+        set expected [expr {$fingers == 1 ? "one" : "$fingers fingers"}]
+        fail "$cell has [llength $mains] main ${kind}s, expected $expected"
+        return ""
+    }
+    set first [lindex $mains 0]
+    set gate [lindex [dict get $first nets] 0]
+    set total 0.0
+    foreach device $mains {
+        lassign [dict get $device nets] net source drain
+        if {$net ne $gate || [lsort [list $source $drain]] ne {A B}} {
+            fail "main $kind at [at [dict get $device x] [dict get $device y]] in $cell\
+                joins $source and $drain under $net, expected A and B under $gate"
+            return ""
+        }
+        set width [dict get $device w]
+        set reference [dict get $first w]
+        if {abs($width - $reference) > $widthTolerance * $reference} {
+            fail "main $kind fingers of $cell are unequal, [um $reference] and [um $width] um"
+            return ""
+        }
+        set total [expr {$total + $width}]
+    }
+    pass
+    return [expr {$total / 2.0}]
+}
+
 # Check the dummies of a transmission gate
 
-proc layoutcheck::checkDummies {cell sides labels nets devices} {
+proc layoutcheck::checkDummies {cell sides fingers labels nets devices} {
     variable widthTolerance
     foreach port {A B} {
         if {[list metal1 $port] ni $labels || $port ni $nets} {
@@ -614,13 +651,7 @@ proc layoutcheck::checkDummies {cell sides labels nets devices} {
                     is on net $source, which is no side of the gate"
             }
         }
-        set half ""
-        if {[llength $mains] == 1} {
-            set half [expr {[dict get [lindex $mains 0] w] / 2.0}]
-            pass
-        } else {
-            fail "$cell has [llength $mains] main ${kind}s, expected one"
-        }
+        set half [mainHalf $cell $kind $fingers $mains]
         foreach side {A B} {
             set found [dict get $dummies $side]
             if {$side ni $sides} {
@@ -1174,7 +1205,8 @@ proc layoutcheck::checkLayout {path declarations} {
         foreach device $devices {
             lappend nets {*}[dict get $device nets]
         }
-        checkDummies $cell [dict get $declared dummies] $labels $nets $devices
+        set fingers [expr {[dict exists $declared fingers] ? [dict get $declared fingers] : 1}]
+        checkDummies $cell [dict get $declared dummies] $fingers $labels $nets $devices
     }
     if {[dict exists $declared array]} {
         checkArray $cell [dict get $declared array] [mimUnits $cell $rects $devices]

@@ -29,6 +29,11 @@ Cells
      - 1.68 / 0.15
      - none
      - 44.9
+   * - amret_tgate_u
+     - 2 x 0.42 / 0.15
+     - 2 x 0.84 / 0.15
+     - both sides
+     - 54.0
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +59,13 @@ The nfets sit in a p+ substrate ring and the pfets in an n-well with an n+ ring.
 The clock wiring was placed this way because Magic's extraction couples a wire to stripes several um away. With CK and CKB as single wires either side of the gate, the extracted amret_tgate_s coupled 0.65 fF from A to CK and 0.23 fF from A to CKB, and the gate left -0.76 fC on the capacitor of the injection bench against -0.014 fC on its schematic. With the present wiring, each side couples 0.09 fF to each clock, equal within 0.003 fF, and the extracted gate leaves -0.013 fC. These figures come from `signoff run signoff/amret.toml --only pex` and `signoff sim signoff/amret.toml inject --corner tt` on 2026-12-23, with each version of lib/amret/amret.tcl in turn.
 
 tests/coupling.test extracts the built gates with Magic's own capacitance extraction and fails when a side with dummies couples to CK and to CKB with a difference over 0.01 fF (0.018 fC for a full clock swing). On 2026-12-23 it read 0.0901 and 0.0905 fF for side A of amret_tgate_s, which agrees with the sign-off extraction within 0.001 fF.
+
+Unit fingers
+------------
+
+amret::tgate takes fingers N to draw each main device as N fingers of 1/N of its width, side by side on one island with their gates joined above it. With fingers 2, every nfet of the cell is 0.42 um wide, so the main device and its dummies fall in the same width bin of the kit's models. The 0.84 um nfet and its 0.42 um dummies of amret_tgate_s do not, and their channel charges cancel only about 96 % of the change with level. amret_tgate_u is this cell, and S3 of the op-amp uses it (see Input network on the real stages in the design review). The generator refuses a count that would make a finger narrower than 0.42 um or put its width off the 5 nm grid.
+
+The A stripes of a fingered device alternate with the B stripes, so the A bus runs on metal1 over a via on each A stripe and the B bus on local interconnect below it. On 2026-12-23 tests/coupling.test read 0.1250 and 0.1188 fF from side A to CK and CKB, and 0.0941 and 0.0976 fF from side B, within the 0.01 fF limit. The layout check groups the fingers of a main device when the cell declares them (fingers 2 in check/cells.tcl), and fails on fingers of unequal width or a finger that does not join A to B under the same gate.
 
 Charge injection
 ----------------
@@ -108,7 +120,26 @@ The table gives the extracted cells with side B on the ideal source, from `signo
      - 0.6564
      - 0.5438
 
-The dummies cut the change between levels by a factor of 11 or more at every corner. Half of that change reaches vi1, because a and c float together through phi2. That is 0.013 fC (held) and 0.014 fC (floating) at tt, and 0.024 fC at ff, so the gate alone misses the plan's 0.01 fC at tt, ff, fs and sf. The width study in Transmission gate nfet to pfet ratio finds no pfet width that meets it at every corner, and the input-network run of the design review decides the phase order. This stays open with the clock generator.
+   * - unit fingers, held, 0.6 V
+     - -0.0210
+     - -0.0109
+     - -0.0418
+     - -0.0157
+     - -0.0283
+   * - unit fingers, held, change
+     - 0.0210
+     - 0.0187
+     - 0.0374
+     - 0.0227
+     - 0.0226
+   * - unit fingers, floating, change
+     - 0.0129
+     - 0.0076
+     - 0.0198
+     - 0.0123
+     - 0.0127
+
+The dummies cut the change between levels by a factor of 11 or more at every corner. Half of that change reaches vi1, because a and c float together through phi2. That is 0.013 fC (held) and 0.014 fC (floating) at tt, and 0.024 fC at ff, so the gate alone misses the plan's 0.01 fC at tt, ff, fs and sf. The width study in Transmission gate nfet to pfet ratio finds no pfet width that meets it at every corner, and the input-network run of the design review decides the phase order. On opening, the unit fingers leave a change of about the same size as amret_tgate_s, with the opposite sign. They were drawn for S3's closing, while a and c float, which this bench does not show (see the design review).
 
 The charge left by amret_tgate_n at tt (held plate, 0.6 V, ideal drive) is compared with a hand calculation in tests/inject.test. Half of the nfet's channel charge alone gives -0.142 fC against the bench's -0.340 fC, which is a listed miss, because the overlap feedthrough is as large. Half the channel charge plus the overlap feedthrough of both devices on the capacitor side gives -0.290 fC, within the test's 30 %.
 

@@ -119,7 +119,7 @@ test coupling-variants-drawn {Magic drew the other gate sizes} {
 } {0 3}
 
 # The drawn gates, on each side that carries dummies
-foreach {cell sides} {amret_tgate_s {A B} amret_tgate_a {A} tgate_pfet_narrow {A B} \
+foreach {cell sides} {amret_tgate_s {A B} amret_tgate_a {A} amret_tgate_u {A B} tgate_pfet_narrow {A B} \
         tgate_wide {A B} tgate_long {A B}} {
     puts "extracting $cell"
     set caps [couplings [extractCell $cell]]

@@ -59,6 +59,35 @@ test tgate-off-grid {a width off the 5 nm grid is refused} {
     refused {amret::tgate_check {wn 0.843}} "*off the 0.005 um grid*"
 } refused
 
+# Unit fingers at and just past each limit
+test tgate-fingers-limit {a 0.84 um nfet splits into two fingers of 0.42 um} {
+    dict get [amret::tgate_check {wn 0.84 wp 1.68 fingers 2}] fingers
+} 2
+test tgate-fingers-three {a 1.26 um nfet splits into three fingers of 0.42 um} {
+    dict get [amret::tgate_check {wn 1.26 wp 2.52 fingers 3}] fingers
+} 3
+test tgate-fingers-under {an nfet of 0.83 um would need fingers of 0.415 um} {
+    refused {amret::tgate_check {wn 0.83 fingers 2 dummies none}} \
+        "*nfet_01v8 split into 2 fingers of 0.415 um, narrower than 0.42 um*"
+} refused
+test tgate-fingers-pfet-under {a pfet of 1.25 um would need three fingers of 0.416 um} {
+    refused {amret::tgate_check {wn 1.26 wp 1.25 fingers 3 dummies none}} \
+        "*pfet_01v8 split into 3 fingers*narrower than 0.42 um*"
+} refused
+test tgate-fingers-off-grid {fingers of 0.4225 um are off the grid} {
+    refused {amret::tgate_check {wn 0.845 fingers 2 dummies none}} \
+        "*nfet_01v8 finger width 0.4225 um is off the 0.005 um grid*"
+} refused
+test tgate-fingers-zero {no fingers at all is refused} {
+    refused {amret::tgate_check {fingers 0}} "*fingers must be a whole number of at least 1, not '0'*"
+} refused
+test tgate-fingers-fraction {a fraction of a finger is refused} {
+    refused {amret::tgate_check {fingers 1.5}} "*fingers must be a whole number*'1.5'*"
+} refused
+test tgate-fingers-garbled {a finger count that is no number is refused} {
+    refused {amret::tgate_check {fingers two}} "*fingers must be a whole number*'two'*"
+} refused
+
 # Ring sizes at and just past each limit
 test ring-width-limit {ring of 0.29 um is legal} {
     dict get [amret::guard_check {width 0.29}] width

@@ -129,7 +129,7 @@ foreach line [split $message \n] {
 }
 test layout-variants-drawn {Magic drew every layout variant} {
     list $drawn $written
-} {0 44}
+} {0 51}
 
 # Make the inputs that Magic does not draw
 set guard [file join $root build gds amret_guard_p.gds]
@@ -254,6 +254,27 @@ test layout-tgate-wide-half {a dummy 0.5 % wider than half the main device passe
 test layout-tgate-narrow-half {a dummy 0.5 % narrower than half the main device passes} {
     outcome [variant tgate_narrow_half]
 } {0 {}}
+test layout-tgate-unit-clean {a gate of two unit fingers declared as such passes} {
+    outcome [variant tgate_unit_clean]
+} {0 {}}
+test layout-tgate-unit-undeclared {a gate of two unit fingers declared as one device is found} {
+    outcome [variant tgate_unit_undeclared]
+} {1 {{tgate_unit_undeclared has 2 main nfets, expected one} {tgate_unit_undeclared has 2 main pfets, expected one}}}
+test layout-tgate-unit-one {a gate of one finger declared with two is found} {
+    outcome [variant tgate_unit_one]
+} {1 {{tgate_unit_one has 1 main nfets, expected 2 fingers} {tgate_unit_one has 1 main pfets, expected 2 fingers}}}
+test layout-tgate-unit-narrow-first {a first finger 2 % narrower than the second is found} {
+    outcome [variant tgate_unit_narrow_first]
+} {1 {{main nfet fingers of tgate_unit_narrow_first are unequal, 1.000 and 0.980 um}}}
+test layout-tgate-unit-narrow-second {a second finger 2 % narrower than the first is found} {
+    outcome [variant tgate_unit_narrow_second]
+} {1 {{main nfet fingers of tgate_unit_narrow_second are unequal, 0.980 and 1.000 um}}}
+test layout-tgate-unit-narrow-half {a finger 0.5 % narrower than the other passes} {
+    outcome [variant tgate_unit_narrow_half]
+} {0 {}}
+test layout-tgate-unit-split {a finger whose A stripe is cut off the A bus is found} -body {
+    outcome [variant tgate_unit_split]
+} -match glob -result {1 {{main nfet at (0.730, 0.420) um in tgate_unit_split joins B and * under CK, expected A and B under CK}}}
 
 # Capacitor arrays
 puts "checking capacitor array faults"

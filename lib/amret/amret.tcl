@@ -118,7 +118,7 @@ proc amret::onGrid {name value} {
 # Transmission gate
 
 proc amret::tgate_defaults {} {
-    return {wn 0.84 wp 1.68 l 0.15 dummies both ring 0.41 clearance 0.30}
+    return {wn 0.84 wp 1.68 l 0.15 fingers 1 dummies both ring 0.41 clearance 0.30}
 }
 
 proc amret::tgate_check {parameters} {
@@ -132,6 +132,17 @@ proc amret::tgate_check {parameters} {
         "unknown dummy side '[dict get $p dummies]', expected one of [join $sides {, }]"
     amret::checkDevice nfet_01v8 [dict get $p wn] [dict get $p l] "tgate nfet"
     amret::checkDevice pfet_01v8 [dict get $p wp] [dict get $p l] "tgate pfet"
+    set fingers [dict get $p fingers]
+    amret::require [expr {[string is integer -strict $fingers] && $fingers >= 1}] \
+        "fingers must be a whole number of at least 1, not '$fingers'"
+    if {$fingers > 1} {
+        foreach {key type} {wn nfet_01v8 wp pfet_01v8} {
+            set width [expr {[dict get $p $key] / double($fingers)}]
+            amret::require [expr {$width >= 0.42 - 1e-9}] \
+                "tgate $type split into $fingers fingers of $width um, narrower than 0.42 um"
+            amret::onGrid "$type finger width" $width
+        }
+    }
     if {[dict get $p dummies] ne "none"} {
         foreach {key type} {wn nfet_01v8 wp pfet_01v8} {
             set half [expr {[dict get $p $key] / 2.0}]
@@ -152,26 +163,32 @@ proc amret::tgate_check {parameters} {
 # and the clock wiring stays between the rows, away from A and B.
 # The result gives, for each wire, the y range of its via in the cell.
 
-proc amret::tgateRow {diff w l dummies lines shift flip} {
+proc amret::tgateRow {diff w l fingers dummies lines shift flip} {
     variable contact
     variable contactGate
     variable diffEnclosure
     variable islandGap
-    set length [expr {2 * ($diffEnclosure + $contact + $contactGate) + $l}]
-    set pitch [expr {$length + $islandGap}]
+    set step [expr {$contact + 2 * $contactGate + $l}]
+    set length [expr {2 * $diffEnclosure + $contact + $step}]
+    set mainLength [expr {2 * $diffEnclosure + $contact + $fingers * $step}]
     set half [expr {$w / 2.0}]
     lassign [dict get {ndiff {ndiff ndiffc} pdiff {pdiff pdiffc}} $diff] diffLayer contactLayer
 
     # Place the islands
-    set islands [list [list 0 $w main]]
+    set islands [list [list 0 [expr {$w / double($fingers)}] $fingers main]]
     if {$dummies in {A both}} {
-        lappend islands [list [expr {-$pitch}] $half A]
+        lappend islands [list [expr {-$length - $islandGap}] $half 1 A]
     }
     if {$dummies in {B both}} {
-        lappend islands [list $pitch $half B]
+        lappend islands [list [expr {$mainLength + $islandGap}] $half 1 B]
     }
 
+    # Drop the B bus below the A bus where the fingers interleave the stripes
     set busBottom -0.40
+    set bBus $busBottom
+    if {$fingers > 1} {
+        set bBus [expr {$busBottom - 2 * $contact}]
+    }
     set padBottom [expr {$w + 0.25}]
     set padTop [expr {$padBottom + $contact}]
     set dummyBus [expr {$padTop + 0.17}]
@@ -179,32 +196,40 @@ proc amret::tgateRow {diff w l dummies lines shift flip} {
     set stripes {A {} B {}}
     set dummyPads {}
     foreach island $islands {
-        lassign $island x0 width role
+        lassign $island x0 width count role
         set bottom [expr {$w - $width}]
-        lappend shapes [list $diffLayer $x0 $bottom [expr {$x0 + $length}] $w]
         set left [expr {$x0 + $diffEnclosure}]
-        set gate [expr {$left + $contact + $contactGate}]
-        set right [expr {$gate + $l + $contactGate}]
+        lappend shapes [list $diffLayer $x0 $bottom \
+            [expr {$left + $contact + $count * $step + $diffEnclosure}] $w]
 
         # Contacts and their stripes down to the buses
-        set leftNet [expr {$role eq "B" ? "B" : "A"}]
-        set rightNet [expr {$role eq "A" ? "A" : "B"}]
-        foreach {x net} [list $left $leftNet $right $rightNet] {
+        for {set index 0} {$index <= $count} {incr index} {
+            set x [expr {$left + $index * $step}]
+            switch -- $role {
+                A - B {set net $role}
+                default {set net [expr {$index % 2 ? "B" : "A"}]}
+            }
+            set low [expr {$net eq "B" ? $bBus : $busBottom}]
             lappend shapes [list $contactLayer $x [expr {$bottom + $diffEnclosure}] \
                 [expr {$x + $contact}] [expr {$w - $diffEnclosure}]]
-            lappend shapes [list locali $x $busBottom [expr {$x + $contact}] [expr {$w + 0.02}]]
+            lappend shapes [list locali $x $low [expr {$x + $contact}] [expr {$w + 0.02}]]
             dict lappend stripes $net $x
         }
 
-        # Gate poly up to its pad
-        set center [expr {$gate + $l / 2.0}]
+        # Gate fingers, joined above the island by one poly pad
         set padHalf [expr {max(0.165, $l / 2.0)}]
-        lappend shapes [list poly $gate [expr {$bottom - 0.13}] [expr {$gate + $l}] [expr {$w + 0.13}]]
-        lappend shapes [list poly [expr {$center - $padHalf}] [expr {$w + 0.13}] \
-            [expr {$center + $padHalf}] [expr {$padTop + 0.08}]]
-        lappend shapes [list polycont [expr {$center - 0.085}] $padBottom \
-            [expr {$center + 0.085}] $padTop]
-        set pad [list [expr {$center - $padHalf}] [expr {$center + $padHalf}]]
+        set centers {}
+        for {set index 0} {$index < $count} {incr index} {
+            set gate [expr {$left + $index * $step + $contact + $contactGate}]
+            lappend shapes [list poly $gate [expr {$bottom - 0.13}] [expr {$gate + $l}] [expr {$w + 0.13}]]
+            lappend centers [expr {$gate + $l / 2.0}]
+        }
+        set pad [list [expr {[lindex $centers 0] - $padHalf}] [expr {[lindex $centers end] + $padHalf}]]
+        lappend shapes [list poly {*}[lindex $pad 0] [expr {$w + 0.13}] [lindex $pad 1] [expr {$padTop + 0.08}]]
+        foreach center $centers {
+            lappend shapes [list polycont [expr {$center - 0.085}] $padBottom \
+                [expr {$center + 0.085}] $padTop]
+        }
         if {$role eq "main"} {
             set mainPad $pad
         } else {
@@ -215,8 +240,11 @@ proc amret::tgateRow {diff w l dummies lines shift flip} {
     }
 
     # Run each bus out to its wire and drop a via there
+    #
+    # Where the fingers interleave the stripes, the A bus runs on metal1 over
+    # a via on each A stripe, so that it crosses the B stripes.
     set buses [list A [dict get $stripes A] $busBottom $contact \
-        B [dict get $stripes B] $busBottom $contact gate $mainPad $padBottom 0]
+        B [dict get $stripes B] $bBus $contact gate $mainPad $padBottom 0]
     if {[llength $dummyPads]} {
         lappend buses dummy $dummyPads $dummyBus 0
     }
@@ -224,13 +252,24 @@ proc amret::tgateRow {diff w l dummies lines shift flip} {
     foreach {net xs y width} $buses {
         set low [tcl::mathfunc::min {*}$xs]
         set high [expr {[tcl::mathfunc::max {*}$xs] + $width}]
+        set metal [expr {$net eq "A" && $fingers > 1}]
         foreach line [dict get $lines $net] {
             set low [expr {min($low, [lindex $line 0])}]
             set high [expr {max($high, [lindex $line 1])}]
-            lappend shapes [list viali [expr {[lindex $line 0] + 0.03}] $y \
-                [expr {[lindex $line 1] - 0.03}] [expr {$y + $contact}]]
+            if {!$metal} {
+                lappend shapes [list viali [expr {[lindex $line 0] + 0.03}] $y \
+                    [expr {[lindex $line 1] - 0.03}] [expr {$y + $contact}]]
+            }
         }
-        lappend shapes [list locali $low $y $high [expr {$y + $contact}]]
+        if {$metal} {
+            foreach x $xs {
+                lappend shapes [list viali $x $y [expr {$x + $contact}] [expr {$y + $contact}]]
+            }
+            lappend shapes [list metal1 $low [expr {$y - 0.03}] [expr {$high + 0.06}] \
+                [expr {$y + $contact + 0.03}]]
+        } else {
+            lappend shapes [list locali $low $y $high [expr {$y + $contact}]]
+        }
         dict set vias $net [list $y [expr {$y + $contact}]]
     }
 
@@ -268,10 +307,14 @@ proc amret::tgate_draw {parameters} {
     # They sit where the dummies would be on a side without them too, so
     # that no side runs beside a clock wire.
     set l [dict get $p l]
-    set length [expr {2 * ($diffEnclosure + $contact + $contactGate) + $l}]
+    set fingers [dict get $p fingers]
+    set step [expr {$contact + 2 * $contactGate + $l}]
+    set length [expr {2 * $diffEnclosure + $contact + $step}]
+    set mainLength [expr {2 * $diffEnclosure + $contact + $fingers * $step}]
     set pitch [expr {$length + $islandGap}]
     set aLine [list [expr {-$pitch - 0.07 - $wire}] [expr {-$pitch - 0.07}]]
-    set bLine [list [expr {$pitch + $length + 0.07}] [expr {$pitch + $length + 0.07 + $wire}]]
+    set bEdge [expr {$mainLength + $islandGap + $length + 0.07}]
+    set bLine [list $bEdge [expr {$bEdge + $wire}]]
 
     # Place each clock as a pair of wires, interleaved about the main gates
     #
@@ -279,7 +322,7 @@ proc amret::tgate_draw {parameters} {
     # more of one clock than the other keeps charge that no dummy cancels.
     # Each clock has one wire either side, and grounded shields outside the
     # bundle take the coupling of the outer wires.
-    set center [expr {$diffEnclosure + $contact + $contactGate + $l / 2.0}]
+    set center [expr {$mainLength / 2.0}]
     set inner [expr {$wireGap / 2.0}]
     set outer [expr {$inner + $wire + $wireGap}]
     set ckLine [list [expr {$center - $outer - $wire}] [expr {$center - $outer}]]
@@ -288,7 +331,7 @@ proc amret::tgate_draw {parameters} {
     set ckbPair [list [expr {$center + $outer}] [expr {$center + $outer + $wire}]]
 
     # Draw the nfet row inside its substrate ring
-    set nVias [amret::tgateRow ndiff [dict get $p wn] $l [dict get $p dummies] \
+    set nVias [amret::tgateRow ndiff [dict get $p wn] $l $fingers [dict get $p dummies] \
         [dict create A [list $aLine] B [list $bLine] gate [list $ckLine $ckPair] \
             dummy [list $ckbLine $ckbPair]] 0 0]
     set nBox [amret::grow [dict get $nVias bound] 0.06]
@@ -303,7 +346,7 @@ proc amret::tgate_draw {parameters} {
     set wp [dict get $p wp]
     set pGap [expr {$clearance + $ring + 0.18 + 0.27}]
     set shift [expr {[lindex $nRing 3] + $pGap + $wp + 0.25 + 2 * $contact + 0.17 + 0.06}]
-    set pVias [amret::tgateRow pdiff $wp $l [dict get $p dummies] \
+    set pVias [amret::tgateRow pdiff $wp $l $fingers [dict get $p dummies] \
         [dict create A [list $aLine] B [list $bLine] gate [list $ckbLine $ckbPair] \
             dummy [list $ckLine $ckPair]] $shift 1]
     set pBox [amret::grow [dict get $pVias bound] 0.06]

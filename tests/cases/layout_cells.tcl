@@ -21,6 +21,13 @@ set cells {
     tgate_narrow_2 {dummies {A B}}
     tgate_wide_half {dummies {A B}}
     tgate_narrow_half {dummies {A B}}
+    tgate_unit_clean {dummies {A B} fingers 2}
+    tgate_unit_undeclared {dummies {A B}}
+    tgate_unit_one {dummies {A B} fingers 2}
+    tgate_unit_narrow_first {dummies {A B} fingers 2}
+    tgate_unit_narrow_second {dummies {A B} fingers 2}
+    tgate_unit_narrow_half {dummies {A B} fingers 2}
+    tgate_unit_split {dummies {A B} fingers 2}
     arr_clean {array {rows 4 columns 5}}
     arr_ring_unit_out {array {rows 4 columns 5}}
     arr_corner_out {array {rows 4 columns 5}}

@@ -49,6 +49,16 @@ proc narrowNfet {side by} {
     cut ndiff $x1 $y1 $x2 [expr {$y1 + round($by / 0.005)}]
 }
 
+# Narrow one main finger of a two-finger gate by cutting its lower edge
+#
+# The main island runs from x = 0 to 1.15 um, and its middle contact from
+# 0.49 to 0.66 um, so each finger's cut stops at that contact.
+proc narrowFinger {index by} {
+    lassign [island ndiff main] - y1 - -
+    set x [lindex {{0 98} {132 230}} $index]
+    cut ndiff [lindex $x 0] $y1 [lindex $x 1] [expr {$y1 + round($by / 0.005)}]
+}
+
 # Draw a MIM array of 10 um units at a 12 um pitch
 #
 # Labels name the plates instead of wiring, and every position that the
@@ -266,6 +276,33 @@ set variants [list \
     tgate_narrow_half {
         amret::tgate_draw {wn 2 wp 4 dummies both}
         narrowNfet B 0.005
+    } \
+    tgate_unit_clean {
+        amret::tgate_draw {dummies both fingers 2}
+    } \
+    tgate_unit_undeclared {
+        amret::tgate_draw {dummies both fingers 2}
+    } \
+    tgate_unit_one {
+        amret::tgate_draw {dummies both}
+    } \
+    tgate_unit_narrow_first {
+        amret::tgate_draw {wn 2 wp 4 dummies both fingers 2}
+        narrowFinger 0 0.02
+    } \
+    tgate_unit_narrow_second {
+        amret::tgate_draw {wn 2 wp 4 dummies both fingers 2}
+        narrowFinger 1 0.02
+    } \
+    tgate_unit_narrow_half {
+        amret::tgate_draw {wn 2 wp 4 dummies both fingers 2}
+        narrowFinger 1 0.005
+    } \
+    tgate_unit_split {
+        amret::tgate_draw {dummies both fingers 2}
+
+        # Cut the nfet row's metal1 A bus between the middle and the right stripe
+        cut metal1 140 -90 180 -36
     } \
     arr_clean [list mimArray 4 5 $common] \
     arr_size_columns [list mimArray 4 5 $common] \

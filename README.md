@@ -46,10 +46,11 @@ An nfet_01v8 and a pfet_01v8 in parallel, with half-size dummy switches whose so
 |---|---|---|
 | wn, wp | 0.84, 1.68 | nfet and pfet widths (um) |
 | l | 0.15 | gate length of both (um) |
+| fingers | 1 | fingers of each main device, each 1/fingers of its width, on one island |
 | dummies | both | side that carries dummies: A, B, both or none |
 | ring, clearance | 0.41, 0.30 | width of each tap ring, and its clearance to the devices (um) |
 
-A width or length under the kit minimum (0.42 um, 0.15 um), a dummy narrower than 0.42 um, a ring under 0.29 um or closer than 0.30 um, and an unknown side are refused. So the smallest gate with dummies has an nfet of 0.84 um / 0.15 um.
+A width or length under the kit minimum (0.42 um, 0.15 um), a dummy or finger narrower than 0.42 um, a ring under 0.29 um or closer than 0.30 um, and an unknown side are refused. So the smallest gate with dummies has an nfet of 0.84 um / 0.15 um.
 
 | Port | Description |
 |---|---|
@@ -93,6 +94,7 @@ A finger under the kit minimum, an unknown pattern, unequal units of A and B, a 
 | amret_tgate_s | gate of 0.84/0.15 um and 1.68/0.15 um, dummies on both sides |
 | amret_tgate_a | the same gate with dummies on side A only |
 | amret_tgate_n | the same gate without dummies, for the injection bench |
+| amret_tgate_u | the same gate with dummies on both sides and each main device as two fingers of 0.42/0.15 um and 0.84/0.15 um, for S3 |
 | amret_guard_p | an nfet of 2/0.5 um in a substrate ring |
 | amret_guard_n | a pfet of 2/0.5 um in a well ring |
 | amret_capcc_opamp | the op-amp's C1 and C2 (12 units each), Ct, Ch and Cf (6 units each) on a 6 x 7 core in an 8 x 9 ring of dummies |
