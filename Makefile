@@ -7,7 +7,7 @@ CELLS = amret_tgate_s amret_tgate_a amret_tgate_n amret_tgate_u amret_guard_p am
 	amret_gain_core
 LIBRARY = lib/amret/amret.tcl lib/amret/capcc.tcl lib/amret/row.tcl lib/amret/pkgIndex.tcl layout/common.tcl
 
-.PHONY: all test check check-layout clean $(CELLS)
+.PHONY: all test check check-layout studies clean $(CELLS)
 
 all: $(CELLS)
 
@@ -34,6 +34,24 @@ test: all
 	signoff run signoff/amret.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Run the studies outside CI, and keep what each prints in build/studies
+#
+# Each run's output goes to a file first, because a pipe would hide a
+# failed run from make.
+STUDIES = s5_pump:all input_network:all network_orders:all network_levers:all network_phases:all network_s7:all \
+	network_breakdown:tt network_breakdown:ff network_check:tt network_step:tt
+studies: all
+	@mkdir -p build/studies
+	@for study in $(STUDIES); do \
+		bench=$${study%%:*}; corner=$${study##*:}; \
+		output=build/studies/$$bench.$$corner.txt; \
+		echo "== $$bench, corners: $$corner"; \
+		if [ $$corner = all ]; then set -- ; else set -- --corner $$corner; fi; \
+		signoff sim signoff/studies.toml $$bench "$$@" > $$output 2>&1; status=$$?; \
+		cat $$output; \
+		[ $$status -eq 0 ] || exit 1; \
+	done
 
 clean:
 	rm -rf build

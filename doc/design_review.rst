@@ -3,7 +3,7 @@ Design review
 
 The CDS op-amp is the circuit of figure 2.19 of Design of a precision operational amplifier based on an extremely compact switched-capacitor architecture (the thesis below). It is built from transmission gates, common-centroid MIM arrays and single-stage amplifiers, as AMRET architecture describes (sections The op-amp and Budgets). Its offset and DC gain are set by the charge that the switches leave on vi1 and vi2, and its sign-off must fit a CI run of 60 minutes. Before design work, the plan was worked through with concrete failing cases, and it was changed for every case that held. This page keeps the result, so that you can see why the plan looks as it does and which test holds each fix.
 
-A finding is serious when a binding row of the specification would fail, moderate when a check or a planted fault would pass or fail for the wrong reason, and minor when a figure would be printed or modelled wrongly. Rows R1 to R8 come from the first review of the plan. Rows S1 and S2 come from the second review, which looked at the charge that S5 and the input switches move.
+A finding is serious when a binding row of the specification would fail, moderate when a check or a planted fault would pass or fail for the wrong reason, and minor when a figure would be printed or modelled wrongly. Rows R1 to R8 come from the first review of the plan. Rows S1 and S2 come from the second review, which looked at the charge that S5 and the input switches move. Rows P1 to P18 come from the study of the input network and the review after the first landing, from a schematic run of the whole op-amp with real stages and from the review of the changes that this run made.
 
 Findings
 --------
@@ -21,12 +21,12 @@ Findings
      - The smallest gate that can carry half-size dummies (0.84 um / 0.15 um, dummies of 0.42 um) leaves a charge with a sigma of about 0.03 fC in the tt_mm models. Three sides take it at full weight and three at half weight, about 0.05 fC in all, which is 124 uV at Cs = 0.415 pF. With 26 uV from Vio/A1, 3 sigma is near 380 uV against the 200 uV offset row. Wider gates do not help.
      - Serious
      - Cs is raised to 1.24 pF (C1 = C2 = 12 units, Ct = Ch = Cf = 6 units). The A1 and A3 pair is sized for a Vio/A1 sigma under 10 uV, the area budget is 17,500 um2, and the sizing script sets Cs from a 40-sample run.
-     - Not built yet: the offset-sigma comparison of the sizing script (step 4), the offset row on the schematic (step 6) and after extraction (step 7).
+     - Not built yet: the offset-sigma comparison of the sizing script (step 5), the offset row on the schematic (step 6) and after extraction (step 7).
    * - R2
      - With V2 sampled T/2 after V1, the CMRR is 1/(2 tan(pi f T/2)), 56.1 dB at 1 kHz. The form printed at the end of section 2.4.1 of the thesis, 2/tan(pi f T/2), gives 68.1 dB, so the sizing comparison would stop and a fault test held to 68.1 dB would fail.
      - Serious
      - The sizing script computes both forms and ngspice decides. The comparison of the printed form is kept as a listed miss with its 12.04 dB difference, and the fault's own test expects 56.1 dB within 1 dB.
-     - Not built yet: the CMRR comparison of the sizing script (step 4), the sequential_sampling fault and its test at tt (step 8).
+     - Not built yet: the CMRR comparison of the sizing script (step 5), the sequential_sampling fault and its test at tt (step 8).
    * - R3
      - a and c float together through phi2, so half of any charge left on them reaches vi1. With a 2:1 gate, half-size dummies and 100 ps edges, that charge changes by about 0.06 fC from 0.6 V to 1.2 V. The gain bench reads the 71 uV between its two levels as gain and gives 78.6 dB (62 dB without dummies on a and c).
      - Serious
@@ -41,7 +41,7 @@ Findings
      - Section 2.6.1 of the thesis writes A1^2 (1 + 1/A1)^2 where its previous line gives A1^2 + A1 + 1. For stages of 20, 20 and 30 the charge model reads 82.03 dB, not 82.43 dB, and 81.8 dB with 10 fF on vi1, outside a tolerance of 0.5 dB.
      - Moderate
      - The script and the gain method check use A0 = A2 (A1^2 + A1 + 1) Cs/(Cs + Cvi1), with Cvi1 from the netlist and ideal switches, within 0.2 dB.
-     - Not built yet: the DC-gain comparison of the sizing script (step 4), the gain method check (step 6).
+     - Not built yet: the DC-gain comparison of the sizing script (step 5), the gain method check (step 6).
    * - R6
      - h is reset to VREF in every phi2, so 1 fC left on h moves the offset by under 1 nV, or 15 uV through the gain of A1. A wide_dummy patch on the h-side dummy of S6 would leave the offset row passing, while the same charge on vi1 moves the offset by 1.3 to 1.8 mV.
      - Moderate
@@ -116,8 +116,8 @@ Both cases of the second review are testbenches that instantiate the extracted g
 
 .. code-block:: sh
 
-   signoff sim signoff/amret.toml s5_pump
-   signoff sim signoff/amret.toml input_network
+   signoff sim signoff/studies.toml s5_pump
+   signoff sim signoff/studies.toml input_network
 
 The figures below were printed by these two commands on 2026-12-23 (ngspice-45, extracted gates, every corner). s5_pump took 89 s of CPU for the five corners and input_network 710 s.
 
@@ -278,3 +278,108 @@ The gain core (doc/gain_core.rst) departs from the plan's branch table. The load
      - Listed here. The budget is to be set from these figures when the sizing script runs.
 
 The review found the rest sound. Every device of the core stays in saturation at both output levels at every corner and crossing that it ran, the smallest margin being 0.144 V on the NMOS mirror at ss, 1.62 V, -40 C. The core draws 59.5 to 62.6 uA, IBIAS included, which leaves room for the clock generator within the plan's 70 uA. The bias chain starts from 0 V, and the buffer settles within 10 uV in 9 to 11 periods from either rail at tt, ss and ff. A diode drawn at a quarter width draws 156 to 258 uA, so the bias_missized fault will be caught. The Vio/A1 sigma over 40 samples is 4.95 / 5.53 / 4.84 uV at tt / ss (1.62 V, 125 C) / ff (1.98 V, -40 C) on the schematic, against 5.21 uV at tt on the extracted core.
+
+Review after the first landing and the feasibility run
+------------------------------------------------------
+
+The input network was first studied on the extracted gate cells with behavioural stages, and the plan as changed by that study was then reviewed apart from its design (rows P1 to P8). Next, the whole op-amp was simulated at schematic level with real stages (a 2 uA bias chain and common-source stages with current-source loads), the switch cells of the changed table, ideal capacitors and an ideal clock, at tt, ss and ff and with 40 mismatch samples at four corners (rows P9 to P12). The changes that this run made were reviewed in turn with its decks, which found the magnitude rule, the fixed-common-mode row and the rate term 1/(2 pi f dt) sound and the offset and gain holding with the phi1 edges 1.6 ns apart, swapped or staggered at rise, and which returned rows P13 to P18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With every other switch ideal, S3 by itself moves the charge at vi1 by 0.55 fC at tt and 0.59 fC at ff per 0.6 V of input level, and S4, S5, S6 and S7 by themselves by less than 1e-8 fC. As long as S4 is closed, the part of the opening charge of S3 that lands on a passes through C1 into Ct and then to Cf. With every gate in place the better order of S2 reads 0.030 to 0.216 fC, which is 94 to 174 uV of buffer error at Cs = 1.24 pF and up to 6 dB below the gain row.
+     - Serious
+     - S4 opens first, on phi2e, 5 ns before phi2 falls. The whole network then changes by 0.021 to 0.037 fC at the five corners.
+     - Not built yet: the input-network run on the real stages at every corner (step 4). See also the study Input network on the real stages, below.
+   * - P2
+     - With S4 opening first, the closing of S3 is left, while a and c float. The 0.42 um dummy nfet is in the 0.42 to 0.52 um bin of the PDK models and the 0.84 um main nfet in the 0.84 to 1.0 um bin. Their channel charges follow different curves and cancel only about 96 % of the change with level, and a schematic run of S3 alone reads 0.002 to 0.065 fC.
+     - Serious
+     - The main devices of S3 are drawn as two fingers of the dummy width (amret_tgate_u). S3 alone then reads 0.007 to 0.010 fC, and the whole network at most 0.027 fC in magnitude with a 5 ns lead (schematic gates, behavioural stages), about 9 dB over the gain row. The 0.01 fC target is still missed at ss and fs.
+     - amret_tgate_u, with its injection rows inject_unit_* in signoff/tgate_benches.toml and its clock coupling in tests/coupling.test (step 4). Not built yet: the input-network run on the real stages (step 4). See also the study Input network on the real stages, below.
+   * - P3
+     - The locked dc_gain row reads the gain from the error of the unity-gain buffer at two output levels. With INP held at vdd/2 instead, the charge on a and c is equal at both levels, so a network that changes by 0.117 fC per 0.6 V reads about 120 dB and passes, although the locked method gives 76 dB. The CMRR row does not catch it either, because 70 dB at 100 mV of common mode allows 0.235 fC per 0.6 V.
+     - Serious
+     - The gain row stays as locked, and the fixed-common-mode gain is printed beside it as a measured figure. The input network is held to 8 uV of buffer error (0.01 fC) as its target and to 60 uV (0.074 fC) as the limit of the gain row.
+     - Not built yet: the gain bench (step 6), the input-network run on the real stages (step 4).
+   * - P4
+     - Open loop, the op-amp integrates once per period with a leak of 1/A0. An ideal integrating servo on INN adds a second integrator, and the ringing decays with a time constant of 2 A0/fs however fast the servo is, 12.6 ms (25,000 periods) at 82 dB and about 1 s at 120 dB. With a servo of 1,000 periods the ringing leaves about 9.5 mV on the input difference, where 120 dB must resolve 0.6 uV.
+     - Serious
+     - The fixed-common-mode figure uses proportional feedback from a VCVS that exists only in the bench, INN = vdd/2 + (OUT - Vtarget)/G with G from 20 to 100, and runs about 15 G periods at each level. See also P17.
+     - Not built yet: the gain method check on VCVS stages (step 6).
+   * - P5
+     - phi1s must fall a lead ahead of phi1, so phi1 lags CLK by the whole lead, made of cell delays. 80 cells of sky130_fd_sc_hd__dlygate4sd3_1 give 31.9 ns, draw 3.9 uA at 2 MHz and cost 3.8 s of CPU per clock period in ngspice, against 0.24 s per period planned for the whole op-amp. With a lead of 20 to 100 ns the CMRR and PSRR short forms alone would take about 5 CPU hours.
+     - Serious
+     - The lead is a few ns. It only has to keep S6 closed while S1 and S2 open, and a behavioural run put 0.08 % to 0.9 % of their charge on Cf for leads of 3 to 100 ns. The CPU per period of the generator is measured when it is built.
+     - Not built yet: the clock generator and its bench (step 4), with the pending row library:clockgen, and the input-network run with the chosen lead (step 4). See also the study Input network on the real stages, below.
+   * - P6
+     - V1 is now sampled at the fall of phi1s. A patch that samples V2 at the fall of phi2 puts the two T/2 plus the lead apart, and 1/(2 tan(pi f D)) falls from 56.1 dB to 55.4 dB at a lead of 20 ns and to 53.2 dB at 100 ns, outside the 1 dB of the fault's test.
+     - Moderate
+     - The fault's test predicts the CMRR at the spacing D measured between the two sampling edges of the patched netlist.
+     - Not built yet: the sequential_sampling fault and its test at tt (step 8).
+   * - P7
+     - The closing residue of the unit-finger S3 comes from its whole main channel and both dummies, all 0.42 um nfets with a threshold sigma of 60 mV, about 0.056 fC at half weight. It was not counted. With it the total sigma grows from about 0.058 fC to 0.063 fC, and 3 sigma from 130 uV to about 155 uV at Cs = 1.24 pF.
+     - Moderate
+     - The offset budget counts it, and the 40-sample run of the sizing script takes S3 as drawn, with S4 on phi2e, before it sets Cs.
+     - Not built yet: the offset-sigma comparison of the sizing script (step 5).
+   * - P8
+     - The sign-off drc leaves antennas aside, while vi1 and vi2 join the gates of A1 and A2 to the met4 above large MIM plates. The Magic antenna rules of the PDK have no rule for the MIM plate, so a plate counts only through the met4 above it.
+     - Moderate
+     - Magic's antennacheck is run with the PDK rules on every layout. The locked pending row check:antenna stays listed until it is.
+     - Not built yet: the antenna check on the op-amp layout (step 7). check:antenna is on the pending list.
+   * - P9
+     - With one gate real at a time, S5 alone leaves 175 uV of offset at ff and S6 alone 316 uV (80 and 176 uV at tt). Opening on one edge they cancel at tt and ss (23 and -24 uV) but leave 194 uV at ff and 116 uV at sf without mismatch, so the offset row cannot hold once mismatch adds about 100 uV at 3 sigma. S6 first leaves 192 uV. S5 together with S1 and S2 leaves -54 uV, but the buffer error then changes by 88 uV between the levels of the gain bench at ff (76.7 dB).
+     - Serious
+     - S5 gets its own phase, phi1e, which falls 2.5 ns after phi1s and 2.5 ns before phi1. The offset reads -11 / 20 / -36 uV and the gain 86.0 / 91.1 / 85.5 dB at tt / ss / ff.
+     - Not built yet: the input-network and offset runs on the real stages (step 4), the offset rows (step 6). See also the study Input network on the real stages, below.
+   * - P10
+     - At 1 kHz the common-mode error at the output lies 63 to 87 degrees from the common-mode sine, so it follows the rate of change of the input, and it remains with every switch ideal. It acts as a difference of 25 to 40 ns between the sampling instants of V1 and V2, from the unequal lags of vi1 and vref while C1 and C2 track. With the planned stages the short form reads 71.9 / 69.2 / 75.7 dB at tt / ss / ff, and the full form 68.3 dB at ss. No budget held this term. See also P15.
+     - Serious
+     - The lag difference gets a budget of 16 ns (80 dB), held by the sizing script with ngspice. Doubling A1 and A3 read 79.1 / 78.4 / 80.3 dB in the short form, for 12 uA more and about 4 dB less gain at ff. Matching the two lags may cost less.
+     - Not built yet: the lag comparison of the sizing script (step 5), the cmrr row (step 6). See also G2.
+   * - P11
+     - The buffer error grew with level at every corner (17 to 32 uV per 0.6 V), so dVout / (dVin - dVout) is negative, about -19,000. Failing a negative A0 would fail a buffer accurate to 30 ppm, while a bare magnitude could hide a low open-loop gain that a common-mode error of opposite sign cancels.
+     - Moderate
+     - The row takes the magnitude, and the bench prints the sign of the slope. The fixed-common-mode open-loop gain becomes a row of the project configuration, which must be positive and at least 80 dB.
+     - Not built yet: the gain bench and its method check (step 6).
+   * - P12
+     - With 5 pF the loop time constant of A2 in phi1 is 72 to 89 ns against 40 ns in the budget, so OUT is 95 to 98 % settled when phi1s falls. The buffer peaks by 0.8 dB near 200 kHz and overshoots at start-up, but its -3 dB point is still 555 to 630 kHz against the 100 kHz row.
+     - Minor
+     - The budget records the figure, and the settling and bandwidth benches print the peaking.
+     - Not built yet: the bandwidth and settling benches (step 6). See also G3.
+   * - P13
+     - With the planned stages the CMRR short form reads 0.9 dB high at ss (69.2 dB against 68.3 dB in full) and 0.6 dB low at tt (71.9 dB against 72.5 dB). A design at 69.3 dB in full at ss would read about 70.2 dB in sign-off and pass the cmrr row wrongly, which an agreement test at tt alone cannot see.
+     - Serious
+     - Every short form is compared with its full form at every sign-off corner. Where it reads more than 0.5 dB high, the project limits tighten the bar by the difference, or the short form is made longer.
+     - Not built yet: the short-form agreement test (step 6).
+   * - P14
+     - The 1 kHz error on vref is C2 dV2/dt through 1/gm of A3, which a shunt capacitor leaves unchanged. With 2.5 pF and 10 pF from vref to ground, ss went from 69.2 dB to 68.8 dB and 68.1 dB.
+     - Moderate
+     - The capacitor example was dropped. The budget is met through gm or by matching the driving resistances of the two paths, shown in ngspice.
+     - Not built yet: the lag comparison of the sizing script (step 5). See also G2.
+   * - P15
+     - 69.2 dB at ss is a lag difference of 55 ns, not 25 to 40 ns. The doubled pair reads 79.1 / 78.4 / 80.3 / 82.5 / 77.0 dB, which is 17.7 / 19.1 / 15.4 / 11.9 / 22.5 ns at tt / ss / ff / fs / sf, over the 16 ns budget at tt, ss and sf. The branch table still gave A1 and A3 8 uA.
+     - Moderate
+     - The figures, the branch table and the current budget were corrected. The sizing script sizes A1 and A3 at sf, which needs about 1.4 times less lag.
+     - Not built yet: the sizing script (step 5).
+   * - P16
+     - Once the magnitude is reported, a bench that computes dVout - dVin or swaps its two levels still reads 82.0 dB on the VCVS stages, and only the printed sign of the slope is inverted.
+     - Moderate
+     - The method check also expects a falling error (a positive signed A0) on the VCVS stages. A second case with a known level term larger than 1/A0 must read a rising error with the magnitude of the hand formula.
+     - Not built yet: the gain method check (step 6).
+   * - P17
+     - The proportional loop of P4 settles with a time constant of G periods. At G = 100, with 15 G periods per level at five corners, the row adds about 15,200 periods, 61 CPU minutes at 0.24 s per period, which with the rest exceeds the CI limit. It was not in the CPU budget.
+     - Moderate
+     - G is 20, and each level starts from OUT at its target and runs about 8 G periods. The row is entered in the CPU table.
+     - Not built yet: the CPU table (step 7).
+   * - P18
+     - sky130_fd_sc_hd__dlygate4sd3_1 gives 0.38 ns at tt and 0.245 ns at ff, so a gap of 2.5 ns at tt shrinks to 1.6 ns at ff. At ss its hvt pfet fails the model check of ngspice and runs only with the check turned off, where it reads 0.33 to 0.38 ns, no slower than tt.
+     - Minor
+     - The gaps are sized at ff, and the caveat on ss is written down with the figures of the clock generator.
+     - Not built yet: the clock generator's bench (step 4), with the pending row library:clockgen.

@@ -109,7 +109,9 @@ Each cell has a build script in layout/ and a netlist in cells/. The build stops
 
 ## Sign-off
 
-signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The benches of the second review of the plan are in signoff/review_benches.toml. The capacitor array's ratio bench is in signoff/capcc_benches.toml, and the gain core's bench (gains, VREF, branch currents, and the sigma of Vio/A1 over 40 samples) in signoff/gain_core_benches.toml. Stretch rows are measured and printed and gate nothing.
+signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The capacitor array's ratio bench is in signoff/capcc_benches.toml, and the gain core's bench (gains, VREF, branch currents, and the sigma of Vio/A1 over 40 samples) in signoff/gain_core_benches.toml. Stretch rows are measured and printed and gate nothing.
+
+Studies that gate nothing run outside CI from signoff/studies.toml, which includes signoff/amret.toml, the benches of the second review of the plan (signoff/review_benches.toml) and the input network on the real stages (signoff/network_benches.toml, with the shared network in benches/network.inc). `make studies` runs each of them and keeps what it prints in build/studies. A whole run takes about 40 minutes on 8 cores. You can run one study with `signoff sim signoff/studies.toml network_orders`.
 
 | Document | Contents |
 |---|---|
