@@ -92,7 +92,7 @@ proc estimateOverlapCharge {text} {
 proc benchDeck {root} {
     set text "* Injection bench at tt\n"
     append text $::libraryLine
-    foreach cell {amret_tgate_n amret_tgate_a amret_tgate_s} {
+    foreach cell {amret_tgate_n amret_tgate_a amret_tgate_s amret_tgate_u} {
         append text ".include [file join $root cells $cell.spice]\n"
     }
     append text ".param vdd=1.8\n.temp 27\n"
