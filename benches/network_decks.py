@@ -192,3 +192,82 @@ cases = [
 ]
 open(folder + '/network_s7.sp','w').write(deck("Input network on the real stages, dummies on S7", intro, cases,
     echo="network_s7: 15 periods, three orders with dummies on S7 at two levels"))
+
+# One gate at a time in the chosen order, at ff
+intro = """* The chosen network (S4 on phi2e, S3 as amret_tgate_s, S5 and S6 on
+* phi1), with every switch ideal but the named ones.
+"""
+chosen = dict(ck4="phi2e")
+def chosenOnly(*real):
+    options = dict(chosen); options.update(ideal)
+    cells = dict(s1="amret_tgate_a", s3="amret_tgate_s", s5="amret_tgate_s", s6="amret_tgate_a")
+    for name in real:
+        options[name] = cells[name]
+    options.setdefault("s2", options["s1"])
+    return options
+
+cases = [
+ ("s1s2", "S1 and S2 real", chosenOnly("s1")),
+ ("s3", "S3 real", chosenOnly("s3")),
+ ("s1s2s3", "S1, S2 and S3 real", chosenOnly("s1", "s3")),
+ ("s1s2s5", "S1, S2 and S5 real", chosenOnly("s1", "s5")),
+ ("s1s2s6", "S1, S2 and S6 real", chosenOnly("s1", "s6")),
+]
+open(folder + '/network_chosen.sp','w').write(deck("Input network on the real stages, chosen order one gate at a time", intro, cases,
+    echo="network_chosen: 15 periods, five sets of real gates at two levels"))
+
+# Buffer readout, at every corner
+def bufferDeck(title, intro, cases, echo):
+    out = [f"* {title}\n", "* Written by benches/network_decks.py, which you edit instead\n", "\n", intro, "\n",
+           "Vsupply vdd 0 {vdd}\nVlow low 0 {vdd/2-0.3}\nVhigh high 0 {vdd/2+0.3}\n",
+           "xphases phi1s phi1sb phi1e phi1eb phi1 phi1b phi2e phi2eb phi2 phi2b phases\n\n"]
+    names = []
+    for name, about, options in cases:
+        out.append(f"* {about}\n")
+        for level in ("low", "high"):
+            text = copy(f"{name}_{level}", level, options)
+            text = text.replace(f"xs1_{name}_{level} a_{name}_{level} {level} ", f"xs1_{name}_{level} a_{name}_{level} out_{name}_{level} ")
+            out.append(text)
+        out.append("Cload_%s_low out_%s_low 0 5p\nCload_%s_high out_%s_high 0 5p\n\n" % (name, name, name, name))
+        names.append(name)
+    vectors = " ".join(f"v(out_{n}_{l})" for n in names for l in ("low", "high"))
+    out.append("* Tighten reltol, because 1e-5 moves the change between levels by 0.004 fC.\n.options reltol=1e-6\n\n")
+    out.append(".control\n")
+    out.append(f'echo "{echo}"\n')
+    out.append("tran 5n 15.2u\n")
+    out.append(f"linearize v(low) v(high) {vectors}\n\n")
+    out.append("""* Read V(OUT) - V(INP) as the mean over periods 26 to 30 and 10 ns before phi1s falls in period 29
+let start = 2600
+let stop = 2999
+let sample = 2922
+foreach case %s
+  foreach level low high
+    let error = v(out_{$case}_$level) - v($level)
+    let window = error[start,stop]
+    let average = mean(window) * 1e6
+    let mean_$level = average
+    let sampled = error[sample] * 1e6
+    let early = error[sample - 400] * 1e6
+    echo "error_{$case}_{$level}_uv = $&average"
+    echo "sample_{$case}_{$level}_uv = $&sampled"
+    echo "sample_{$case}_{$level}_earlier_uv = $&early"
+  end
+  let change = mean_high - mean_low
+  echo "change_{$case}_uv = $&change"
+end
+.endc
+
+.end
+""" % " ".join(names))
+    return "".join(out)
+
+intro = """* The chosen and the planned network as unity-gain buffers (INN tied to
+* OUT, 5 pF on OUT), with INP at vdd/2 - 0.3 V and vdd/2 + 0.3 V, read
+* as the offset bench reads its error.
+"""
+cases = [
+ ("e", "S4 on phi2e, S3 as amret_tgate_s, S5 and S6 on phi1", dict(ck4="phi2e")),
+ ("plan", "S4 on phi2e, S3 as amret_tgate_u, S5 on phi1e", dict(ck4="phi2e", s3="amret_tgate_u", ck5="phi1e")),
+]
+open(folder + '/network_buffer.sp','w').write(bufferDeck("Input network on the real stages, buffer", intro, cases,
+    echo="network_buffer: 30 periods, two networks as buffers at two levels"))

@@ -297,12 +297,12 @@ The input network was first studied on the extracted gate cells with behavioural
      - With every other switch ideal, S3 by itself moves the charge at vi1 by 0.55 fC at tt and 0.59 fC at ff per 0.6 V of input level, and S4, S5, S6 and S7 by themselves by less than 1e-8 fC. As long as S4 is closed, the part of the opening charge of S3 that lands on a passes through C1 into Ct and then to Cf. With every gate in place the better order of S2 reads 0.030 to 0.216 fC, which is 94 to 174 uV of buffer error at Cs = 1.24 pF and up to 6 dB below the gain row.
      - Serious
      - S4 opens first, on phi2e, 5 ns before phi2 falls. The whole network then changes by 0.021 to 0.037 fC at the five corners.
-     - Not built yet: the input-network run on the real stages at every corner (step 4). See also the study Input network on the real stages, below.
+     - The study Input network on the real stages, below, at every corner (benches/network_orders.sp). On the real stages S4 on phi2e moves the change by 0.004 fC or less.
    * - P2
      - With S4 opening first, the closing of S3 is left, while a and c float. The 0.42 um dummy nfet is in the 0.42 to 0.52 um bin of the PDK models and the 0.84 um main nfet in the 0.84 to 1.0 um bin. Their channel charges follow different curves and cancel only about 96 % of the change with level, and a schematic run of S3 alone reads 0.002 to 0.065 fC.
      - Serious
      - The main devices of S3 are drawn as two fingers of the dummy width (amret_tgate_u). S3 alone then reads 0.007 to 0.010 fC, and the whole network at most 0.027 fC in magnitude with a 5 ns lead (schematic gates, behavioural stages), about 9 dB over the gain row. The 0.01 fC target is still missed at ss and fs.
-     - amret_tgate_u, with its injection rows inject_unit_* in signoff/tgate_benches.toml and its clock coupling in tests/coupling.test (step 4). Not built yet: the input-network run on the real stages (step 4). See also the study Input network on the real stages, below.
+     - amret_tgate_u, with its injection rows inject_unit_* in signoff/tgate_benches.toml and its clock coupling in tests/coupling.test. The study Input network on the real stages, below, where the unit-finger S3 lowers S3's own change at ff from 0.049 to 0.007 fC but raises the network's offset past 50 uV at ss and fs.
    * - P3
      - The locked dc_gain row reads the gain from the error of the unity-gain buffer at two output levels. With INP held at vdd/2 instead, the charge on a and c is equal at both levels, so a network that changes by 0.117 fC per 0.6 V reads about 120 dB and passes, although the locked method gives 76 dB. The CMRR row does not catch it either, because 70 dB at 100 mV of common mode allows 0.235 fC per 0.6 V.
      - Serious
@@ -317,7 +317,7 @@ The input network was first studied on the extracted gate cells with behavioural
      - phi1s must fall a lead ahead of phi1, so phi1 lags CLK by the whole lead, made of cell delays. 80 cells of sky130_fd_sc_hd__dlygate4sd3_1 give 31.9 ns, draw 3.9 uA at 2 MHz and cost 3.8 s of CPU per clock period in ngspice, against 0.24 s per period planned for the whole op-amp. With a lead of 20 to 100 ns the CMRR and PSRR short forms alone would take about 5 CPU hours.
      - Serious
      - The lead is a few ns. It only has to keep S6 closed while S1 and S2 open, and a behavioural run put 0.08 % to 0.9 % of their charge on Cf for leads of 3 to 100 ns. The CPU per period of the generator is measured when it is built.
-     - Not built yet: the clock generator and its bench (step 4), with the pending row library:clockgen, and the input-network run with the chosen lead (step 4). See also the study Input network on the real stages, below.
+     - The study Input network on the real stages, below, with a lead of 5 ns. Not built yet: the clock generator and its bench (step 4), with the pending row library:clockgen.
    * - P6
      - V1 is now sampled at the fall of phi1s. A patch that samples V2 at the fall of phi2 puts the two T/2 plus the lead apart, and 1/(2 tan(pi f D)) falls from 56.1 dB to 55.4 dB at a lead of 20 ns and to 53.2 dB at 100 ns, outside the 1 dB of the fault's test.
      - Moderate
@@ -337,7 +337,7 @@ The input network was first studied on the extracted gate cells with behavioural
      - With one gate real at a time, S5 alone leaves 175 uV of offset at ff and S6 alone 316 uV (80 and 176 uV at tt). Opening on one edge they cancel at tt and ss (23 and -24 uV) but leave 194 uV at ff and 116 uV at sf without mismatch, so the offset row cannot hold once mismatch adds about 100 uV at 3 sigma. S6 first leaves 192 uV. S5 together with S1 and S2 leaves -54 uV, but the buffer error then changes by 88 uV between the levels of the gain bench at ff (76.7 dB).
      - Serious
      - S5 gets its own phase, phi1e, which falls 2.5 ns after phi1s and 2.5 ns before phi1. The offset reads -11 / 20 / -36 uV and the gain 86.0 / 91.1 / 85.5 dB at tt / ss / ff.
-     - Not built yet: the input-network and offset runs on the real stages (step 4), the offset rows (step 6). See also the study Input network on the real stages, below.
+     - The study Input network on the real stages, below, which does not reproduce the 194 uV with extracted cells and finds S5 on phi1e worse at ss and fs, but finds the one-edge order sensitive to skew (row N1). Not built yet: the offset rows (step 6).
    * - P10
      - At 1 kHz the common-mode error at the output lies 63 to 87 degrees from the common-mode sine, so it follows the rate of change of the input, and it remains with every switch ideal. It acts as a difference of 25 to 40 ns between the sampling instants of V1 and V2, from the unequal lags of vi1 and vref while C1 and C2 track. With the planned stages the short form reads 71.9 / 69.2 / 75.7 dB at tt / ss / ff, and the full form 68.3 dB at ss. No budget held this term. See also P15.
      - Serious
@@ -383,3 +383,362 @@ The input network was first studied on the extracted gate cells with behavioural
      - Minor
      - The gaps are sized at ff, and the caveat on ss is written down with the figures of the clock generator.
      - Not built yet: the clock generator's bench (step 4), with the pending row library:clockgen.
+
+Input network on the real stages
+--------------------------------
+
+The phase order, the leads and the S3 cell were chosen from the input network of figure 2.19 of the thesis run on the extracted gain core (amret_gain_core), the extracted capacitor array (amret_capcc_opamp) and every switch as its extracted gate cell. Each copy is open loop, with INP and INN tied to vdd/2 - 0.3 V in one copy and to vdd/2 + 0.3 V in the other, so any difference between the two is injection. The phases have ideal edges of 1 ns with the gaps that the clock generator can hold at ff: phi1s, phi1e and phi1 fall 2.5 ns apart, phi2e falls 5 ns before phi2, and every phi1 edge is 2 ns from every phi2 edge. Both stages are closed on themselves by ideal switches until 100 ns, which sets vi1 and vi2, and the first sample follows at 120 ns.
+
+The charge at vi1 is read from the drift of OUT over periods 4 to 14. OUT moves by q/Cf each period, and Cf equals Cs, so the drift per period is the buffer error V(OUT) - V(INP) that the network would leave (the offset columns), and the charge is given at the nominal Cs of 1.24 pF. The drift over periods 4 to 9 and over 9 to 14 agree within 0.0001 fC in every run, so 4 periods of start-up are enough.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Cases
+     - Corners
+   * - benches/network_orders.sp
+     - order b, then S4 on phi2e, then S3 as amret_tgate_u, then S5 on phi1e
+     - all
+   * - benches/network_phases.sp
+     - S4 on phi2e with S5 or S6 opening first, with either S3 cell
+     - all
+   * - benches/network_levers.sp
+     - the planned network with S1 and S2, or S1 to S6, as amret_tgate_u
+     - all
+   * - benches/network_s7.sp
+     - three networks with dummies on the h side of S7
+     - all
+   * - benches/network_breakdown.sp
+     - the planned network with every switch ideal but the named ones
+     - tt, ff
+   * - benches/network_chosen.sp
+     - the chosen network with every switch ideal but the named ones
+     - ff
+   * - benches/network_check.sp
+     - the readout checks below
+     - tt
+   * - benches/network_step.sp
+     - the planned network with a largest time step of 0.5 ns
+     - tt
+
+The decks are written by benches/network_decks.py, and tests/network_decks.test fails when a committed deck differs from what it writes. The shared network and the phases are in benches/network.inc. You run every study with `make studies`, or one with, for example:
+
+.. code-block:: sh
+
+   signoff sim signoff/studies.toml network_orders
+
+Checks of the readout
+~~~~~~~~~~~~~~~~~~~~~
+
+With every switch ideal, the network leaves -4.1 uV at both levels at tt and no change between them (under 1e-8 fC). A known charge of 0.1 fC driven into vi1 early in each phi2 (1 nA for 100 ns) reads 0.1152 fC above that copy, 15 % high. The excess is the capacitance of the t node itself (the bottom plate of Ct and the junctions of S4 and S5), which follows vu1 down in phi2 and draws its share from vi2 when S5 joins them. The signal that the op-amp integrates is scaled too, by 1.074 per period (review row N3 below), so the drift figures below are about 7 % above the buffer error at the same instant, and the charges about 15 % above the charge at vi1. A largest time step of 0.5 ns in place of 5 ns changes the planned network's charges by under 0.0003 fC at tt.
+
+The planned network with VCVS stages and ideal capacitors, the form of the second review, reads -0.0172 and -0.0266 fC at tt, a change of -0.0094 fC, against 0.0220 and -0.0032 fC (a change of -0.0252 fC) on the real stages. The sign of the change agrees and the size does not, because the VCVS stages have no input devices of the real size, no A2 of the real gain and no parasitics of the array.
+
+Orders and cells
+~~~~~~~~~~~~~~~~
+
+The table gives the change between the levels in fC, and the largest offset of either level over the five corners. The limits are 0.074 fC for the change (60 uV of buffer error, the most that leaves 80 dB in the dc_gain row) and 50 uV for the offset, and the target for the change is 0.01 fC. Figures from `signoff sim signoff/studies.toml` with each deck on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Case (change in fC)
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+     - Offset (uV)
+   * - order b: S4 on phi2, S3 as amret_tgate_s, S5 and S6 on phi1
+     - 0.0120
+     - -0.0245
+     - 0.0348
+     - -0.0041
+     - 0.0143
+     - 35.0
+   * - S4 on phi2e (chosen)
+     - 0.0110
+     - -0.0247
+     - 0.0311
+     - -0.0045
+     - 0.0125
+     - 32.8
+   * - S4 on phi2e, S3 as amret_tgate_u
+     - -0.0155
+     - -0.0306
+     - -0.0114
+     - -0.0242
+     - -0.0110
+     - 59.4
+   * - S4 on phi2e, S3 as amret_tgate_u, S5 on phi1e (the plan)
+     - -0.0252
+     - -0.0466
+     - -0.0083
+     - -0.0406
+     - -0.0155
+     - 52.5
+   * - S4 on phi2e, S5 on phi1e
+     - 0.0013
+     - -0.0407
+     - 0.0341
+     - -0.0209
+     - 0.0081
+     - 58.5
+   * - S4 on phi2e, S6 on phi1e, S5 on phi1
+     - -0.0383
+     - -0.0468
+     - -0.0258
+     - -0.0540
+     - -0.0297
+     - 60.2
+   * - the same with S3 as amret_tgate_u
+     - -0.0648
+     - -0.0527
+     - -0.0683
+     - -0.0737
+     - -0.0532
+     - 78.1
+   * - the plan with S1 and S2 as amret_tgate_u
+     - -0.0244
+     - -0.0440
+     - -0.0074
+     - -0.0390
+     - -0.0153
+     - 48.3
+   * - the plan with S1 to S6 as amret_tgate_u
+     - -0.0296
+     - -0.0486
+     - -0.0103
+     - -0.0548
+     - -0.0168
+     - 62.8
+   * - S4 on phi2e, S7 as amret_tgate_a
+     - 0.0110
+     - -0.0247
+     - 0.0312
+     - -0.0046
+     - 0.0126
+     - 62.0
+   * - S4 on phi2e, S3 as amret_tgate_u, S7 as amret_tgate_a
+     - -0.0155
+     - -0.0305
+     - -0.0113
+     - -0.0243
+     - -0.0109
+     - 49.9
+   * - the plan with S7 as amret_tgate_a
+     - -0.0252
+     - -0.0465
+     - -0.0083
+     - -0.0406
+     - -0.0154
+     - 57.9
+
+The charge at each level of the chosen network, in fC with the buffer error in uV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+   * - vdd/2 - 0.3 V
+     - 0.0018 (1.4)
+     - -0.0072 (-5.8)
+     - 0.0096 (7.7)
+     - -0.0106 (-8.5)
+     - 0.0087 (7.0)
+   * - vdd/2 + 0.3 V
+     - 0.0128 (10.3)
+     - -0.0319 (-25.7)
+     - 0.0407 (32.8)
+     - -0.0151 (-12.2)
+     - 0.0212 (17.1)
+
+On the real stages, S4 on phi2e changes the figures by 0.004 fC or less. The unit-finger S3 moves the change by -0.020 to -0.042 fC at every corner, which lowers it at ff and sf and raises it at tt, ss and fs, and it moves the offset at the high level by -25 uV at ss and -47 uV at fs. Opening S5 on phi1e, while S6 is still closed, raises the offset at ff from 32.8 to 58.5 uV and the change at ss and fs, and opening S6 first is worse at every corner. A likely path, which these runs do not separate, is that while S6 is closed, vi1 is held by the A1 and Ch loop, so the charge that S5 leaves on t moves Ct's other plate and reaches vi1. With S5 and S6 opening on one edge, vi1 floats as t takes the charge, and the charge stays on t, which S4 resets into vu1. Dummies on the h side of S7 move every offset by +10 to +29 uV. They bring the unit-finger network to 49.9 uV, 0.1 uV inside the limit, and take the chosen network past it.
+
+One gate at a time
+~~~~~~~~~~~~~~~~~~
+
+With every switch ideal but the named ones, the planned network reads (change in fC, offset of either level in uV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Real gates
+     - tt change
+     - tt offset
+     - ff change
+     - ff offset
+   * - none
+     - 0.0000
+     - -4.1
+     - 0.0000
+     - -4.7
+   * - S1 and S2
+     - -0.0034
+     - -3.5, -6.2
+     - -0.0030
+     - -3.9, -6.3
+   * - S3 (amret_tgate_u)
+     - 0.0043
+     - -2.7, 0.8
+     - 0.0065
+     - -3.3, 1.9
+   * - S4
+     - 0.0000
+     - 16.8
+     - 0.0000
+     - 20.9
+   * - S5
+     - 0.0000
+     - 0.4
+     - 0.0000
+     - 8.4
+   * - S6
+     - 0.0000
+     - -3.4
+     - 0.0000
+     - 3.8
+   * - S7
+     - 0.0000
+     - -20.9
+     - 0.0000
+     - -33.6
+   * - S1, S2 and S5
+     - -0.0127
+     - 3.0, -7.3
+     - -0.0058
+     - 10.1, 5.4
+   * - S1, S2 and S6
+     - -0.0089
+     - -1.5, -8.7
+     - -0.0031
+     - 4.7, 2.2
+
+Only S1, S2 and S3 change with the level, as finding P1 says, and each alone stays under the 0.01 fC target. S4, S5, S6 and S7 add constant offsets. S7 is drawn without dummies, because its h side was taken as reset by a low-impedance node, but h floats from the opening of S7 until S6 joins it to vi1, so S7's charge reaches vi1 (-21 uV at tt, -34 uV at ff). The table of dummy sides in AMRET architecture, section Circuit, gives the h side of S7 no weight, and this is wrong for the offset. S1 and S2 with S5 or S6 real change by more than the sum of their parts at tt, which is the interaction that the second review named.
+
+In the chosen network at ff, with every switch ideal but the named ones (`signoff sim signoff/studies.toml network_chosen --corner ff`), S3 alone changes by 0.0487 fC and S1 and S2 alone by -0.0091 fC. S1, S2 and S3 together read 0.0393 fC, S1, S2 and S5 -0.0078 fC, and S1, S2 and S6 -0.0123 fC.
+
+Choice
+~~~~~~
+
+Only S4 on phi2e with S3 as amret_tgate_s and S5 opening with S6 holds both limits at every corner. Its largest change is 0.0311 fC at ff (25 uV of drift, about 87.6 dB by the dc_gain row's method), and its largest offset is 32.8 uV. The switches use these cells and phases, which replace the switch table of AMRET architecture, section Circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Cell
+     - Dummies on
+     - Phase
+   * - S1, S2
+     - amret_tgate_a
+     - a, c
+     - phi1s, falling 5 ns before phi1
+   * - S3
+     - amret_tgate_s
+     - both sides
+     - phi2
+   * - S4
+     - amret_tgate_a
+     - t
+     - phi2e, falling 5 ns before phi2
+   * - S5
+     - amret_tgate_s
+     - both sides
+     - phi1
+   * - S6
+     - amret_tgate_a
+     - vi1
+     - phi1
+   * - S7
+     - amret_tgate_n
+     - none
+     - phi2
+
+So the clock generator makes phi1s, phi1, phi2e and phi2 with their complements, and phi1e is not needed. phi1s leads phi1 by 5 ns, two of the 2.5 ns steps that the generator holds at ff. amret_tgate_u stays in the library with its checks.
+
+The 0.01 fC target is missed at tt (0.0110 fC), ss (-0.0247 fC), ff (0.0311 fC) and sf (0.0125 fC), and met at fs (-0.0045 fC). The best figure at the worst corner is 0.0311 fC at ff. Its cause is S3's closing while a and c float, whose main nfet of 0.84 um and dummies of 0.42 um fall in different width bins of the kit's models (0.0487 fC for S3 alone at ff, finding P2), less what S1 and S2 leave (-0.0091 fC). The unit-finger S3 removes most of that (0.0065 fC alone at ff) and holds the change to 0.031 fC at every corner as well, but the network's offset then reaches 51 to 59 uV at ss and fs. A cell that matches the bins and leaves no such offset has not been found, and the change stays 2.4 to 3.1 times the target.
+
+CPU time
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (2026-12-23, 8 cores)
+     - Corners
+     - CPU (s)
+     - Wall (s)
+   * - network_orders
+     - 5
+     - 2289
+     - 596
+   * - network_phases
+     - 5
+     - 1650
+     - 359
+   * - network_s7
+     - 5
+     - 1805
+     - 406
+   * - network_levers
+     - 5
+     - 897
+     - 264
+   * - network_breakdown
+     - tt, ff
+     - 1231, 1326
+     - 1232, 1391
+   * - network_chosen
+     - ff
+     - 418
+     - 419
+   * - network_check
+     - tt
+     - 169
+     - 171
+   * - network_step
+     - tt
+     - 149
+     - 151
+
+The runs in the table took about 9,900 s of CPU, and two runs repeated after a fix of their readout took about 1,250 s more. The runs shared the 8 cores, so the wall times overlap. A copy of the network costs about 40 to 60 s of CPU for 15 periods at one corner, and a deck with more copies costs more for each of them (8 copies at a 0.5 ns step took 1,113 s at tt, 2 copies 149 s).
+
+Review of the choice
+~~~~~~~~~~~~~~~~~~~~
+
+The choice was reviewed apart from its study. The review started from the requirements and a summary of the figures and the switch table above, and ran the network as a unity-gain buffer (INN tied to OUT, 5 pF on OUT) with the extracted gain core, array and gate cells at the five corners, in a folder of its own outside the project on 2026-12-23. It ran no mismatch, no CMRR, no real clock generator and no crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - Row
+     - Finding
+     - Severity
+     - Done
+   * - N1
+     - The chosen network holds its offset only while S5 and S6 open within about 0.1 ns of each other. At ff with INP at vdd/2, S5 opening 0.25 ns after S6 takes the buffer's mean error from 39.1 to 82.7 uV, and 0.5 ns to 125.4 uV (20.1 to 52.6 uV at tt). With the plan's 3 sigma of about 155 uV this would fail the offset row. The planned order moves by under 2 uV for the same shift of phi1e. The study drives S5 and S6 from one ideal source and cannot show it, and the clock generator's bench holds each phase to its complement only.
+     - Serious
+     - Open. The clock generator must hold the skew of S5 against S6, and the phase-order choice must be run with that skew at every corner before it is final. See Choice.
+   * - N2
+     - The open-loop drift is not what the offset bench reads. In the buffer, the change between levels of the chosen network reads 8.9 / -19.9 / 25.1 / -3.7 / 10.1 uV by the study's drift, 12.6 / -8.7 / 18.9 / 3.7 / 11.9 uV at the study's instant, 36.3 / 4.4 / 48.1 / 25.5 / 34.5 uV as the mean over four periods, and 58.6 / 17.4 / 75.4 / 46.2 / 55.5 uV in mid-phi2, at tt / ss / ff / fs / sf. As a mean, ff gives 81.9 dB, and read in phi2 it would fail 80 dB. The planned order reads 1.35 uV at tt and 34.4 uV at ff as a mean, so the ranking of the two can turn in the buffer. The mean error at the high level at ff is 58.2 uV. Part of it is that S1 samples OUT before A2 has settled (72 to 89 ns), and part is the load.
+     - Moderate
+     - benches/network_buffer.sp now runs both networks as buffers at every corner (see Buffer readout). The gain bench must say which reading it takes (step 6).
+   * - N3
+     - The readout's scale is 1.074 per period for a signal (1 mV between the inputs drifts 1086.5 uV against 12.25 uV at none), not the 1.15 that the known charge gives, so the uV figures are about 7 % above the buffer error they stand for, not 15 %. The t node carries about 194 fF apart from Ct, which confirms the known-charge figure.
+     - Minor
+     - The text above gives both factors.
+   * - N4
+     - The h side of S7 is not free of weight. 0.1 fC driven onto h between phi2 and phi1 reads 5.8 uV against 92.9 uV on vi1, a weight of about 0.06. S7 without dummies is still right for the sigma, and its constant -21 to -34 uV belongs in the budget of the mean offset.
+     - Minor
+     - Recorded here for the table of dummy sides and the sizing script (step 5).
+
+The review found sound that the study's figures reproduce, that the known charge reads 0.1152 fC, and that finding P9's 194 uV at ff does not appear with extracted cells and S5 and S6 on one edge (30.5 uV at the sample, 39.1 uV as a mean, at mid-supply).

@@ -63,7 +63,7 @@ tests/coupling.test extracts the built gates with Magic's own capacitance extrac
 Unit fingers
 ------------
 
-amret::tgate takes fingers N to draw each main device as N fingers of 1/N of its width, side by side on one island with their gates joined above it. With fingers 2, every nfet of the cell is 0.42 um wide, so the main device and its dummies fall in the same width bin of the kit's models. The 0.84 um nfet and its 0.42 um dummies of amret_tgate_s do not, and their channel charges cancel only about 96 % of the change with level. amret_tgate_u is this cell, and S3 of the op-amp uses it (see Input network on the real stages in the design review). The generator refuses a count that would make a finger narrower than 0.42 um or put its width off the 5 nm grid.
+amret::tgate takes fingers N to draw each main device as N fingers of 1/N of its width, side by side on one island with their gates joined above it. With fingers 2, every nfet of the cell is 0.42 um wide, so the main device and its dummies fall in the same width bin of the kit's models. The 0.84 um nfet and its 0.42 um dummies of amret_tgate_s do not, and their channel charges cancel only about 96 % of the change with level. amret_tgate_u is this cell. It was drawn for S3, but on the real stages it left a larger offset than amret_tgate_s, so S3 stays amret_tgate_s (see Input network on the real stages in the design review). The generator refuses a count that would make a finger narrower than 0.42 um or put its width off the 5 nm grid.
 
 The A stripes of a fingered device alternate with the B stripes, so the A bus runs on metal1 over a via on each A stripe and the B bus on local interconnect below it. On 2026-12-23 tests/coupling.test read 0.1250 and 0.1188 fF from side A to CK and CKB, and 0.0941 and 0.0976 fF from side B, within the 0.01 fF limit. The layout check groups the fingers of a main device when the cell declares them (fingers 2 in check/cells.tcl), and fails on fingers of unequal width or a finger that does not join A to B under the same gate.
 
@@ -139,7 +139,7 @@ The table gives the extracted cells with side B on the ideal source, from `signo
      - 0.0123
      - 0.0127
 
-The dummies cut the change between levels by a factor of 11 or more at every corner. Half of that change reaches vi1, because a and c float together through phi2. That is 0.013 fC (held) and 0.014 fC (floating) at tt, and 0.024 fC at ff, so the gate alone misses the plan's 0.01 fC at tt, ff, fs and sf. The width study in Transmission gate nfet to pfet ratio finds no pfet width that meets it at every corner, and the input-network run of the design review decides the phase order. On opening, the unit fingers leave a change of about the same size as amret_tgate_s, with the opposite sign. They were drawn for S3's closing, while a and c float, which this bench does not show (see the design review).
+The dummies cut the change between levels by a factor of 11 or more at every corner. Half of that change reaches vi1, because a and c float together through phi2. That is 0.013 fC (held) and 0.014 fC (floating) at tt, and 0.024 fC at ff, so the gate alone misses the plan's 0.01 fC at tt, ff, fs and sf. The width study in Transmission gate nfet to pfet ratio finds no pfet width that meets it at every corner, and the input-network run of the design review decides the phase order. On opening, the unit fingers leave a change of about the same size as amret_tgate_s, with the opposite sign. They were drawn for S3's closing, while a and c float, which this bench does not show.
 
 The charge left by amret_tgate_n at tt (held plate, 0.6 V, ideal drive) is compared with a hand calculation in tests/inject.test. Half of the nfet's channel charge alone gives -0.142 fC against the bench's -0.340 fC, which is a listed miss, because the overlap feedthrough is as large. Half the channel charge plus the overlap feedthrough of both devices on the capacitor side gives -0.290 fC, within the test's 30 %.
 

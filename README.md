@@ -94,7 +94,7 @@ A finger under the kit minimum, an unknown pattern, unequal units of A and B, a 
 | amret_tgate_s | gate of 0.84/0.15 um and 1.68/0.15 um, dummies on both sides |
 | amret_tgate_a | the same gate with dummies on side A only |
 | amret_tgate_n | the same gate without dummies, for the injection bench |
-| amret_tgate_u | the same gate with dummies on both sides and each main device as two fingers of 0.42/0.15 um and 0.84/0.15 um, for S3 |
+| amret_tgate_u | the same gate with dummies on both sides and each main device as two fingers of 0.42/0.15 um and 0.84/0.15 um |
 | amret_guard_p | an nfet of 2/0.5 um in a substrate ring |
 | amret_guard_n | a pfet of 2/0.5 um in a well ring |
 | amret_capcc_opamp | the op-amp's C1 and C2 (12 units each), Ct, Ch and Cf (6 units each) on a 6 x 7 core in an 8 x 9 ring of dummies |
@@ -111,7 +111,7 @@ Each cell has a build script in layout/ and a netlist in cells/. The build stops
 
 signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The capacitor array's ratio bench is in signoff/capcc_benches.toml, and the gain core's bench (gains, VREF, branch currents, and the sigma of Vio/A1 over 40 samples) in signoff/gain_core_benches.toml. Stretch rows are measured and printed and gate nothing.
 
-Studies that gate nothing run outside CI from signoff/studies.toml, which includes signoff/amret.toml, the benches of the second review of the plan (signoff/review_benches.toml) and the input network on the real stages (signoff/network_benches.toml, with the shared network in benches/network.inc). `make studies` runs each of them and keeps what it prints in build/studies. A whole run takes about 40 minutes on 8 cores. You can run one study with `signoff sim signoff/studies.toml network_orders`.
+Studies that gate nothing run outside CI from signoff/studies.toml, which includes signoff/amret.toml, the benches of the second review of the plan (signoff/review_benches.toml) and the input network on the real stages (signoff/network_benches.toml, with the shared network in benches/network.inc). `make studies` runs each of them and keeps what it prints in build/studies. A whole run takes about 90 minutes on 8 cores, a third of it in the breakdown at tt and ff. The figures are in the design review (doc/design_review.rst, Input network on the real stages). You can run one study with `signoff sim signoff/studies.toml network_orders`.
 
 | Document | Contents |
 |---|---|
