@@ -1,7 +1,7 @@
 * Input network on the real stages, buffer
 * Written by benches/network_decks.py, which you edit instead
 
-* The chosen and the planned network as unity-gain buffers (INN tied to
+* The one-edge and the planned network as unity-gain buffers (INN tied to
 * OUT, 5 pF on OUT), with INP at vdd/2 - 0.3 V and vdd/2 + 0.3 V, read
 * as the offset bench reads its error.
 

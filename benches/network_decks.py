@@ -193,13 +193,13 @@ cases = [
 open(folder + '/network_s7.sp','w').write(deck("Input network on the real stages, dummies on S7", intro, cases,
     echo="network_s7: 15 periods, three orders with dummies on S7 at two levels"))
 
-# One gate at a time in the chosen order, at ff
-intro = """* The chosen network (S4 on phi2e, S3 as amret_tgate_s, S5 and S6 on
-* phi1), with every switch ideal but the named ones.
+# One gate at a time with S5 and S6 on one edge, at ff
+intro = """* The network with S4 on phi2e, S3 as amret_tgate_s and S5 and S6 on
+* phi1, with every switch ideal but the named ones.
 """
-chosen = dict(ck4="phi2e")
-def chosenOnly(*real):
-    options = dict(chosen); options.update(ideal)
+oneEdge = dict(ck4="phi2e")
+def oneEdgeOnly(*real):
+    options = dict(oneEdge); options.update(ideal)
     cells = dict(s1="amret_tgate_a", s3="amret_tgate_s", s5="amret_tgate_s", s6="amret_tgate_a")
     for name in real:
         options[name] = cells[name]
@@ -207,14 +207,14 @@ def chosenOnly(*real):
     return options
 
 cases = [
- ("s1s2", "S1 and S2 real", chosenOnly("s1")),
- ("s3", "S3 real", chosenOnly("s3")),
- ("s1s2s3", "S1, S2 and S3 real", chosenOnly("s1", "s3")),
- ("s1s2s5", "S1, S2 and S5 real", chosenOnly("s1", "s5")),
- ("s1s2s6", "S1, S2 and S6 real", chosenOnly("s1", "s6")),
+ ("s1s2", "S1 and S2 real", oneEdgeOnly("s1")),
+ ("s3", "S3 real", oneEdgeOnly("s3")),
+ ("s1s2s3", "S1, S2 and S3 real", oneEdgeOnly("s1", "s3")),
+ ("s1s2s5", "S1, S2 and S5 real", oneEdgeOnly("s1", "s5")),
+ ("s1s2s6", "S1, S2 and S6 real", oneEdgeOnly("s1", "s6")),
 ]
-open(folder + '/network_chosen.sp','w').write(deck("Input network on the real stages, chosen order one gate at a time", intro, cases,
-    echo="network_chosen: 15 periods, five sets of real gates at two levels"))
+open(folder + '/network_one_edge.sp','w').write(deck("Input network on the real stages, one edge, one gate at a time", intro, cases,
+    echo="network_one_edge: 15 periods, five sets of real gates at two levels"))
 
 # Buffer readout, at every corner
 def bufferDeck(title, intro, cases, echo):
@@ -261,7 +261,7 @@ end
 """ % " ".join(names))
     return "".join(out)
 
-intro = """* The chosen and the planned network as unity-gain buffers (INN tied to
+intro = """* The one-edge and the planned network as unity-gain buffers (INN tied to
 * OUT, 5 pF on OUT), with INP at vdd/2 - 0.3 V and vdd/2 + 0.3 V, read
 * as the offset bench reads its error.
 """

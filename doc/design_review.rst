@@ -85,7 +85,10 @@ Switch cells
       * - S1, S2
         - amret_tgate_a
         - a, c
-      * - S3, S5
+      * - S3
+        - amret_tgate_u, main devices as unit fingers (see Input network on the real stages)
+        - both sides
+      * - S5
         - amret_tgate_s
         - both sides
       * - S4
@@ -302,7 +305,7 @@ The input network was first studied on the extracted gate cells with behavioural
      - With S4 opening first, the closing of S3 is left, while a and c float. The 0.42 um dummy nfet is in the 0.42 to 0.52 um bin of the PDK models and the 0.84 um main nfet in the 0.84 to 1.0 um bin. Their channel charges follow different curves and cancel only about 96 % of the change with level, and a schematic run of S3 alone reads 0.002 to 0.065 fC.
      - Serious
      - The main devices of S3 are drawn as two fingers of the dummy width (amret_tgate_u). S3 alone then reads 0.007 to 0.010 fC, and the whole network at most 0.027 fC in magnitude with a 5 ns lead (schematic gates, behavioural stages), about 9 dB over the gain row. The 0.01 fC target is still missed at ss and fs.
-     - amret_tgate_u, with its injection rows inject_unit_* in signoff/tgate_benches.toml and its clock coupling in tests/coupling.test. The study Input network on the real stages, below, where the unit-finger S3 lowers S3's own change at ff from 0.049 to 0.007 fC but raises the network's offset past 50 uV at ss and fs.
+     - amret_tgate_u, with its injection rows inject_unit_* in signoff/tgate_benches.toml and its clock coupling in tests/coupling.test. The study Input network on the real stages, below, where the unit-finger S3 lowers S3's own change at ff from 0.049 to 0.007 fC, and the chosen network with it holds the buffer's error under 50 uV at every corner.
    * - P3
      - The locked dc_gain row reads the gain from the error of the unity-gain buffer at two output levels. With INP held at vdd/2 instead, the charge on a and c is equal at both levels, so a network that changes by 0.117 fC per 0.6 V reads about 120 dB and passes, although the locked method gives 76 dB. The CMRR row does not catch it either, because 70 dB at 100 mV of common mode allows 0.235 fC per 0.6 V.
      - Serious
@@ -337,7 +340,7 @@ The input network was first studied on the extracted gate cells with behavioural
      - With one gate real at a time, S5 alone leaves 175 uV of offset at ff and S6 alone 316 uV (80 and 176 uV at tt). Opening on one edge they cancel at tt and ss (23 and -24 uV) but leave 194 uV at ff and 116 uV at sf without mismatch, so the offset row cannot hold once mismatch adds about 100 uV at 3 sigma. S6 first leaves 192 uV. S5 together with S1 and S2 leaves -54 uV, but the buffer error then changes by 88 uV between the levels of the gain bench at ff (76.7 dB).
      - Serious
      - S5 gets its own phase, phi1e, which falls 2.5 ns after phi1s and 2.5 ns before phi1. The offset reads -11 / 20 / -36 uV and the gain 86.0 / 91.1 / 85.5 dB at tt / ss / ff.
-     - The study Input network on the real stages, below, which does not reproduce the 194 uV with extracted cells and finds S5 on phi1e worse at ss and fs, but finds the one-edge order sensitive to skew (row N1). Not built yet: the offset rows (step 6).
+     - The study Input network on the real stages, below, which does not reproduce the 194 uV with extracted cells (39.1 uV at mid-supply at ff, row N1), but finds the one-edge order 58.2 uV at the high level at ff in the buffer and sensitive to skew, while S5 on phi1e holds 49.4 uV. Not built yet: the offset rows (step 6).
    * - P10
      - At 1 kHz the common-mode error at the output lies 63 to 87 degrees from the common-mode sine, so it follows the rate of change of the input, and it remains with every switch ideal. It acts as a difference of 25 to 40 ns between the sampling instants of V1 and V2, from the unequal lags of vi1 and vref while C1 and C2 track. With the planned stages the short form reads 71.9 / 69.2 / 75.7 dB at tt / ss / ff, and the full form 68.3 dB at ss. No budget held this term. See also P15.
      - Serious
@@ -412,8 +415,8 @@ The charge at vi1 is read from the drift of OUT over periods 4 to 14. OUT moves 
    * - benches/network_breakdown.sp
      - the planned network with every switch ideal but the named ones
      - tt, ff
-   * - benches/network_chosen.sp
-     - the chosen network with every switch ideal but the named ones
+   * - benches/network_one_edge.sp
+     - the network with S5 and S6 on one edge, with every switch ideal but the named ones
      - ff
    * - benches/network_check.sp
      - the readout checks below
@@ -458,7 +461,7 @@ The table gives the change between the levels in fC, and the largest offset of e
      - -0.0041
      - 0.0143
      - 35.0
-   * - S4 on phi2e (chosen)
+   * - S4 on phi2e, S5 and S6 on phi1 (one edge)
      - 0.0110
      - -0.0247
      - 0.0311
@@ -536,7 +539,7 @@ The table gives the change between the levels in fC, and the largest offset of e
      - -0.0154
      - 57.9
 
-The charge at each level of the chosen network, in fC with the buffer error in uV:
+The charge at each level of the one-edge network (S4 on phi2e, S3 as amret_tgate_s, S5 and S6 on phi1), in fC with the drift in uV:
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +563,7 @@ The charge at each level of the chosen network, in fC with the buffer error in u
      - -0.0151 (-12.2)
      - 0.0212 (17.1)
 
-On the real stages, S4 on phi2e changes the figures by 0.004 fC or less. The unit-finger S3 moves the change by -0.020 to -0.042 fC at every corner, which lowers it at ff and sf and raises it at tt, ss and fs, and it moves the offset at the high level by -25 uV at ss and -47 uV at fs. Opening S5 on phi1e, while S6 is still closed, raises the offset at ff from 32.8 to 58.5 uV and the change at ss and fs, and opening S6 first is worse at every corner. A likely path, which these runs do not separate, is that while S6 is closed, vi1 is held by the A1 and Ch loop, so the charge that S5 leaves on t moves Ct's other plate and reaches vi1. With S5 and S6 opening on one edge, vi1 floats as t takes the charge, and the charge stays on t, which S4 resets into vu1. Dummies on the h side of S7 move every offset by +10 to +29 uV. They bring the unit-finger network to 49.9 uV, 0.1 uV inside the limit, and take the chosen network past it.
+On the real stages, S4 on phi2e changes the figures by 0.004 fC or less. The unit-finger S3 moves the change by -0.020 to -0.042 fC at every corner, which lowers it at ff and sf and raises it at tt, ss and fs, and it moves the offset at the high level by -25 uV at ss and -47 uV at fs. Opening S5 on phi1e, while S6 is still closed, raises the offset at ff from 32.8 to 58.5 uV and the change at ss and fs, and opening S6 first is worse at every corner. A likely path, which these runs do not separate, is that while S6 is closed, vi1 is held by the A1 and Ch loop, so the charge that S5 leaves on t moves Ct's other plate and reaches vi1. With S5 and S6 opening on one edge, vi1 floats as t takes the charge, and the charge stays on t, which S4 resets into vu1. Dummies on the h side of S7 move every offset by +10 to +29 uV. They bring the unit-finger network to 49.9 uV, 0.1 uV inside the limit, and take the one-edge network past it.
 
 One gate at a time
 ~~~~~~~~~~~~~~~~~~
@@ -623,12 +626,63 @@ With every switch ideal but the named ones, the planned network reads (change in
 
 Only S1, S2 and S3 change with the level, as finding P1 says, and each alone stays under the 0.01 fC target. S4, S5, S6 and S7 add constant offsets. S7 is drawn without dummies, because its h side was taken as reset by a low-impedance node, but h floats from the opening of S7 until S6 joins it to vi1, so S7's charge reaches vi1 (-21 uV at tt, -34 uV at ff). The table of dummy sides in AMRET architecture, section Circuit, gives the h side of S7 no weight, and this is wrong for the offset. S1 and S2 with S5 or S6 real change by more than the sum of their parts at tt, which is the interaction that the second review named.
 
-In the chosen network at ff, with every switch ideal but the named ones (`signoff sim signoff/studies.toml network_chosen --corner ff`), S3 alone changes by 0.0487 fC and S1 and S2 alone by -0.0091 fC. S1, S2 and S3 together read 0.0393 fC, S1, S2 and S5 -0.0078 fC, and S1, S2 and S6 -0.0123 fC.
+In the one-edge network at ff, with every switch ideal but the named ones (`signoff sim signoff/studies.toml network_one_edge --corner ff`), S3 alone changes by 0.0487 fC and S1 and S2 alone by -0.0091 fC. S1, S2 and S3 together read 0.0393 fC, S1, S2 and S5 -0.0078 fC, and S1, S2 and S6 -0.0123 fC.
+
+Buffer readout
+~~~~~~~~~~~~~~
+
+The open-loop drift ranked the orders, but the offset and gain benches read the buffer (INN tied to OUT, 5 pF on OUT), where S1 samples OUT before A2 has settled and the error moves within each period (review row N2). benches/network_buffer.sp runs the two candidates that way at every corner and reads V(OUT) - V(INP) as the mean over four whole periods after 26, as the offset bench does. Figures from `signoff sim signoff/studies.toml network_buffer` on 2026-12-23 (1,622 s of CPU for the five corners), in uV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network, level
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+   * - S4 on phi2e, S3 as amret_tgate_s, S5 and S6 on phi1, vdd/2 - 0.3 V
+     - -2.3
+     - 0.3
+     - 10.0
+     - 5.3
+     - -5.5
+   * - the same, vdd/2 + 0.3 V
+     - 34.1
+     - 4.8
+     - 58.2
+     - 30.9
+     - 29.0
+   * - the same, change
+     - 36.3
+     - 4.5
+     - 48.1
+     - 25.6
+     - 34.5
+   * - S4 on phi2e, S3 as amret_tgate_u, S5 on phi1e, vdd/2 - 0.3 V
+     - 14.2
+     - -2.8
+     - 15.1
+     - 4.1
+     - 14.3
+   * - the same, vdd/2 + 0.3 V
+     - 15.6
+     - -31.9
+     - 49.4
+     - -12.7
+     - 26.3
+   * - the same, change
+     - 1.4
+     - -29.1
+     - 34.4
+     - -16.8
+     - 12.0
 
 Choice
 ~~~~~~
 
-Only S4 on phi2e with S3 as amret_tgate_s and S5 opening with S6 holds both limits at every corner. Its largest change is 0.0311 fC at ff (25 uV of drift, about 87.6 dB by the dc_gain row's method), and its largest offset is 32.8 uV. The switches use these cells and phases, which replace the switch table of AMRET architecture, section Circuit:
+In the buffer, the planned network holds both limits at every corner, and the network with S5 and S6 on one edge does not (58.2 uV at the high level at ff), so the choice is the plan. Its largest change is 34.4 uV at ff (about 0.043 fC at vi1, 84.8 dB by the dc_gain row's method), and its largest error is 49.4 uV at ff, 0.6 uV inside the 50 uV limit. It also moves by under 2 uV when phi1e shifts by 0.25 ns (review row N1), while the one-edge order moves by 44 uV. The switches use the cells and phases of AMRET architecture, section Circuit:
 
 .. list-table::
    :header-rows: 1
@@ -640,9 +694,9 @@ Only S4 on phi2e with S3 as amret_tgate_s and S5 opening with S6 holds both limi
    * - S1, S2
      - amret_tgate_a
      - a, c
-     - phi1s, falling 5 ns before phi1
+     - phi1s, falling 2.5 ns before phi1e
    * - S3
-     - amret_tgate_s
+     - amret_tgate_u
      - both sides
      - phi2
    * - S4
@@ -652,7 +706,7 @@ Only S4 on phi2e with S3 as amret_tgate_s and S5 opening with S6 holds both limi
    * - S5
      - amret_tgate_s
      - both sides
-     - phi1
+     - phi1e, falling 2.5 ns before phi1
    * - S6
      - amret_tgate_a
      - vi1
@@ -662,9 +716,9 @@ Only S4 on phi2e with S3 as amret_tgate_s and S5 opening with S6 holds both limi
      - none
      - phi2
 
-So the clock generator makes phi1s, phi1, phi2e and phi2 with their complements, and phi1e is not needed. phi1s leads phi1 by 5 ns, two of the 2.5 ns steps that the generator holds at ff. amret_tgate_u stays in the library with its checks.
+The leads are the ones that the clock generator can hold at ff, and every phi1 edge is 2 ns from every phi2 edge. The open-loop drift ranked this network below the one-edge order (a change of 0.047 fC at ss and an offset of 52.5 uV there), because it reads OUT at one instant of a loop that is held open, so it is kept as a screen and the buffer decides.
 
-The 0.01 fC target is missed at tt (0.0110 fC), ss (-0.0247 fC), ff (0.0311 fC) and sf (0.0125 fC), and met at fs (-0.0045 fC). The best figure at the worst corner is 0.0311 fC at ff. Its cause is S3's closing while a and c float, whose main nfet of 0.84 um and dummies of 0.42 um fall in different width bins of the kit's models (0.0487 fC for S3 alone at ff, finding P2), less what S1 and S2 leave (-0.0091 fC). The unit-finger S3 removes most of that (0.0065 fC alone at ff) and holds the change to 0.031 fC at every corner as well, but the network's offset then reaches 51 to 59 uV at ss and fs. A cell that matches the bins and leaves no such offset has not been found, and the change stays 2.4 to 3.1 times the target.
+The 0.01 fC target (8 uV of buffer error) is met at tt (1.4 uV) and missed at ss (-29.1 uV), ff (34.4 uV), fs (-16.8 uV) and sf (12.0 uV). The best figure at the worst corner is 34.4 uV at ff, 4.3 times the target. Its cause is not separated in the buffer. In the open-loop breakdown at ff, each gate alone stays under the target (S1 and S2 -0.0030 fC, the unit-finger S3 0.0065 fC), and the change comes from S1 and S2 together with the other gates, as the second review found. No lever tried here lowers it at every corner: unit fingers on S1 and S2, or on S1 to S6, and dummies on S7 each leave the open-loop change within 0.01 fC of the plan's or raise it.
 
 CPU time
 ~~~~~~~~
@@ -696,7 +750,7 @@ CPU time
      - tt, ff
      - 1231, 1326
      - 1232, 1391
-   * - network_chosen
+   * - network_one_edge
      - ff
      - 418
      - 419
@@ -725,11 +779,11 @@ The choice was reviewed apart from its study. The review started from the requir
      - Severity
      - Done
    * - N1
-     - The chosen network holds its offset only while S5 and S6 open within about 0.1 ns of each other. At ff with INP at vdd/2, S5 opening 0.25 ns after S6 takes the buffer's mean error from 39.1 to 82.7 uV, and 0.5 ns to 125.4 uV (20.1 to 52.6 uV at tt). With the plan's 3 sigma of about 155 uV this would fail the offset row. The planned order moves by under 2 uV for the same shift of phi1e. The study drives S5 and S6 from one ideal source and cannot show it, and the clock generator's bench holds each phase to its complement only.
+     - The one-edge network (S5 and S6 on phi1), which the open-loop screen ranked first, holds its offset only while S5 and S6 open within about 0.1 ns of each other. At ff with INP at vdd/2, S5 opening 0.25 ns after S6 takes the buffer's mean error from 39.1 to 82.7 uV, and 0.5 ns to 125.4 uV (20.1 to 52.6 uV at tt). With the plan's 3 sigma of about 155 uV this would fail the offset row. The planned order moves by under 2 uV for the same shift of phi1e. The study drives S5 and S6 from one ideal source and cannot show it, and the clock generator's bench holds each phase to its complement only.
      - Serious
-     - Open. The clock generator must hold the skew of S5 against S6, and the phase-order choice must be run with that skew at every corner before it is final. See Choice.
+     - The planned order, with S5 on phi1e, is chosen (see Choice). The clock generator's bench must still give the skew between the edges of phi1s, phi1e and phi1 at every corner.
    * - N2
-     - The open-loop drift is not what the offset bench reads. In the buffer, the change between levels of the chosen network reads 8.9 / -19.9 / 25.1 / -3.7 / 10.1 uV by the study's drift, 12.6 / -8.7 / 18.9 / 3.7 / 11.9 uV at the study's instant, 36.3 / 4.4 / 48.1 / 25.5 / 34.5 uV as the mean over four periods, and 58.6 / 17.4 / 75.4 / 46.2 / 55.5 uV in mid-phi2, at tt / ss / ff / fs / sf. As a mean, ff gives 81.9 dB, and read in phi2 it would fail 80 dB. The planned order reads 1.35 uV at tt and 34.4 uV at ff as a mean, so the ranking of the two can turn in the buffer. The mean error at the high level at ff is 58.2 uV. Part of it is that S1 samples OUT before A2 has settled (72 to 89 ns), and part is the load.
+     - The open-loop drift is not what the offset bench reads. In the buffer, the change between levels of the one-edge network reads 8.9 / -19.9 / 25.1 / -3.7 / 10.1 uV by the study's drift, 12.6 / -8.7 / 18.9 / 3.7 / 11.9 uV at the study's instant, 36.3 / 4.4 / 48.1 / 25.5 / 34.5 uV as the mean over four periods, and 58.6 / 17.4 / 75.4 / 46.2 / 55.5 uV in mid-phi2, at tt / ss / ff / fs / sf. As a mean, ff gives 81.9 dB, and read in phi2 it would fail 80 dB. The planned order reads 1.35 uV at tt and 34.4 uV at ff as a mean, so the ranking of the two can turn in the buffer. The mean error at the high level at ff is 58.2 uV. Part of it is that S1 samples OUT before A2 has settled (72 to 89 ns), and part is the load.
      - Moderate
      - benches/network_buffer.sp now runs both networks as buffers at every corner (see Buffer readout). The gain bench must say which reading it takes (step 6).
    * - N3

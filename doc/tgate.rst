@@ -63,7 +63,7 @@ tests/coupling.test extracts the built gates with Magic's own capacitance extrac
 Unit fingers
 ------------
 
-amret::tgate takes fingers N to draw each main device as N fingers of 1/N of its width, side by side on one island with their gates joined above it. With fingers 2, every nfet of the cell is 0.42 um wide, so the main device and its dummies fall in the same width bin of the kit's models. The 0.84 um nfet and its 0.42 um dummies of amret_tgate_s do not, and their channel charges cancel only about 96 % of the change with level. amret_tgate_u is this cell. It was drawn for S3, but on the real stages it left a larger offset than amret_tgate_s, so S3 stays amret_tgate_s (see Input network on the real stages in the design review). The generator refuses a count that would make a finger narrower than 0.42 um or put its width off the 5 nm grid.
+amret::tgate takes fingers N to draw each main device as N fingers of 1/N of its width, side by side on one island with their gates joined above it. With fingers 2, every nfet of the cell is 0.42 um wide, so the main device and its dummies fall in the same width bin of the kit's models. The 0.84 um nfet and its 0.42 um dummies of amret_tgate_s do not, and their channel charges cancel only about 96 % of the change with level. amret_tgate_u is this cell, and S3 of the op-amp uses it (see Input network on the real stages in the design review). The generator refuses a count that would make a finger narrower than 0.42 um or put its width off the 5 nm grid.
 
 The A stripes of a fingered device alternate with the B stripes, so the A bus runs on metal1 over a via on each A stripe and the B bus on local interconnect below it. On 2026-12-23 tests/coupling.test read 0.1250 and 0.1188 fF from side A to CK and CKB, and 0.0941 and 0.0976 fF from side B, within the 0.01 fF limit. The layout check groups the fingers of a main device when the cell declares them (fingers 2 in check/cells.tcl), and fails on fingers of unequal width or a finger that does not join A to B under the same gate.
 

@@ -1,8 +1,8 @@
-* Input network on the real stages, chosen order one gate at a time
+* Input network on the real stages, one edge, one gate at a time
 * Written by benches/network_decks.py, which you edit instead
 
-* The chosen network (S4 on phi2e, S3 as amret_tgate_s, S5 and S6 on
-* phi1), with every switch ideal but the named ones.
+* The network with S4 on phi2e, S3 as amret_tgate_s and S5 and S6 on
+* phi1, with every switch ideal but the named ones.
 
 Vsupply vdd 0 {vdd}
 Vlow low 0 {vdd/2-0.3}
@@ -123,7 +123,7 @@ xs7_s1s2s6_high h_s1s2s6_high vref_s1s2s6_high phi2 phi2b vdd 0 ideal
 .options reltol=1e-6
 
 .control
-echo "network_chosen: 15 periods, five sets of real gates at two levels"
+echo "network_one_edge: 15 periods, five sets of real gates at two levels"
 tran 5n 7.2u
 linearize v(out_s1s2_low) v(out_s1s2_high) v(out_s3_low) v(out_s3_high) v(out_s1s2s3_low) v(out_s1s2s3_high) v(out_s1s2s5_low) v(out_s1s2s5_high) v(out_s1s2s6_low) v(out_s1s2s6_high)
 

@@ -94,7 +94,7 @@ A finger under the kit minimum, an unknown pattern, unequal units of A and B, a 
 | amret_tgate_s | gate of 0.84/0.15 um and 1.68/0.15 um, dummies on both sides |
 | amret_tgate_a | the same gate with dummies on side A only |
 | amret_tgate_n | the same gate without dummies, for the injection bench |
-| amret_tgate_u | the same gate with dummies on both sides and each main device as two fingers of 0.42/0.15 um and 0.84/0.15 um |
+| amret_tgate_u | the same gate with dummies on both sides and each main device as two fingers of 0.42/0.15 um and 0.84/0.15 um, for S3 |
 | amret_guard_p | an nfet of 2/0.5 um in a substrate ring |
 | amret_guard_n | a pfet of 2/0.5 um in a well ring |
 | amret_capcc_opamp | the op-amp's C1 and C2 (12 units each), Ct, Ch and Cf (6 units each) on a 6 x 7 core in an 8 x 9 ring of dummies |
