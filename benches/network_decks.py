@@ -9,7 +9,7 @@ base = dict(s1="amret_tgate_a", s3="amret_tgate_s", s4="amret_tgate_a", s5="amre
             ck1="phi1s", ck4="phi2", ck5="phi1", ck6="phi1")
 
 # One copy of the network with its seven switches
-def copy(n, level, o):
+def copy(n, level, o, inn=None):
     c = dict(base); c.update(o)
     net = c.get("network", "network")
     if net == "network":
@@ -19,7 +19,7 @@ def copy(n, level, o):
     else:
         lines = [f"xnet_{n} a_{n} c_{n} t_{n} h_{n} vi1_{n} vi2_{n} vu1_{n} vref_{n} out_{n} vdd 0 {net}"]
     lines += [
-     f"xs1_{n} a_{n} {level} {c['ck1']} {c['ck1']}b vdd 0 {c['s1']}",
+     f"xs1_{n} a_{n} {inn or level} {c['ck1']} {c['ck1']}b vdd 0 {c['s1']}",
      f"xs2_{n} c_{n} {level} {c['ck1']} {c['ck1']}b vdd 0 {c.get('s2', c['s1'])}",
      f"xs3_{n} a_{n} c_{n} phi2 phi2b vdd 0 {c['s3']}",
      f"xs4_{n} t_{n} vu1_{n} {c['ck4']} {c['ck4']}b vdd 0 {c['s4']}",
@@ -30,11 +30,15 @@ def copy(n, level, o):
         lines.append(extra.format(n=n))
     return "\n".join(lines) + "\n"
 
+# Title, supplies, levels and phases of every deck
+def header(title, intro):
+    return [f"* {title}\n", "* Written by benches/network_decks.py, which you edit instead\n", "\n", intro, "\n",
+            "Vsupply vdd 0 {vdd}\nVlow low 0 {vdd/2-0.3}\nVhigh high 0 {vdd/2+0.3}\n",
+            "xphases phi1s phi1sb phi1e phi1eb phi1 phi1b phi2e phi2eb phi2 phi2b phases\n\n"]
+
 # One deck with a copy at each level for every case
 def deck(title, intro, cases, levels=("low", "high"), echo="", step="5n"):
-    out = [f"* {title}\n", "* Written by benches/network_decks.py, which you edit instead\n", "\n", intro, "\n",
-           "Vsupply vdd 0 {vdd}\nVlow low 0 {vdd/2-0.3}\nVhigh high 0 {vdd/2+0.3}\n",
-           "xphases phi1s phi1sb phi1e phi1eb phi1 phi1b phi2e phi2eb phi2 phi2b phases\n\n"]
+    out = header(title, intro)
     names = []
     for name, about, o in cases:
         out.append(f"* {about}\n")
@@ -218,16 +222,12 @@ open(folder + '/network_one_edge.sp','w').write(deck("Input network on the real 
 
 # Buffer readout, at every corner
 def bufferDeck(title, intro, cases, echo):
-    out = [f"* {title}\n", "* Written by benches/network_decks.py, which you edit instead\n", "\n", intro, "\n",
-           "Vsupply vdd 0 {vdd}\nVlow low 0 {vdd/2-0.3}\nVhigh high 0 {vdd/2+0.3}\n",
-           "xphases phi1s phi1sb phi1e phi1eb phi1 phi1b phi2e phi2eb phi2 phi2b phases\n\n"]
+    out = header(title, intro)
     names = []
     for name, about, options in cases:
         out.append(f"* {about}\n")
         for level in ("low", "high"):
-            text = copy(f"{name}_{level}", level, options)
-            text = text.replace(f"xs1_{name}_{level} a_{name}_{level} {level} ", f"xs1_{name}_{level} a_{name}_{level} out_{name}_{level} ")
-            out.append(text)
+            out.append(copy(f"{name}_{level}", level, options, inn=f"out_{name}_{level}"))
         out.append("Cload_%s_low out_%s_low 0 5p\nCload_%s_high out_%s_high 0 5p\n\n" % (name, name, name, name))
         names.append(name)
     vectors = " ".join(f"v(out_{n}_{l})" for n in names for l in ("low", "high"))
