@@ -904,27 +904,45 @@ proc layoutcheck::checkArray {cell declared units} {
         pass
     }
 
-    # Look for a unit at every position of the dummy ring
+    # Make sure every placed unit carries a capacitor
+    dict for {position unit} $grid {
+        if {[llength [dict get $unit nets]] != 2} {
+            lassign [dict get $unit box] x1 y1
+            error "the MIM unit at [at $x1 $y1] carries no extracted capacitor"
+        }
+    }
+
+    # Look for a shorted unit at every position of the dummy ring
+    #
+    # A ring unit with its plates on two nets is a working capacitor and
+    # no dummy.  The net that a dummy is tied to is reported, not judged.
+    set ringNets {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             if {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1} continue
-            if {[dict exists $grid $row,$column]} {
-                pass
-            } else {
+            if {![dict exists $grid $row,$column]} {
                 fail "dummy capacitor missing at row $row column $column in $cell"
+                continue
             }
+            lassign [dict get $grid $row,$column nets] top bottom
+            if {$top ne $bottom} {
+                fail "dummy capacitor missing at row $row column $column in $cell\
+                    (the unit there has its plates on two nets, $top and $bottom)"
+                continue
+            }
+            dict incr ringNets $top
+            pass
         }
+    }
+    if {[dict size $ringNets]} {
+        set counts [lmap {net count} $ringNets {format "%s (%d)" $net $count}]
+        note "$cell: dummy ring tied to [join $counts {, }]"
     }
 
     # Group the other units by their nets and compare each centroid with the centre
     set groups {}
     dict for {position unit} $grid {
-        set nets [dict get $unit nets]
-        if {[llength $nets] != 2} {
-            lassign [dict get $unit box] x1 y1
-            error "the MIM unit at [at $x1 $y1] carries no extracted capacitor"
-        }
-        lassign $nets top bottom
+        lassign [dict get $unit nets] top bottom
         if {$top eq $bottom} continue
         dict lappend groups $top/$bottom $unit
     }

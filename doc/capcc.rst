@@ -47,7 +47,7 @@ You name each capacitor with its unit count, its two nets and the net of its bot
      - VSS
      - net that ties both plates of every dummy
 
-These are refused with an error that names the limit: a unit under the kit minimum of 1 um, an odd unit count on a core without a centre unit, a second odd count, more units than the core holds, a bottom plate on a net that the capacitor does not have, a net on a top plate and on a bottom plate (the dummy net counts as a bottom net), and a unit too short for its tracks. The generator returns the cell's bounding box.
+These are refused with an error that names the limit: a unit under the kit minimum of 1 um, an odd unit count on a core without a centre unit, a second odd count, more units than the core holds, a bottom plate on a net that the capacitor does not have, a net on a top plate and on a bottom plate (the dummy net counts as a bottom net), and a unit too short for its tracks. Because two odd counts are refused, two capacitors need 3 units at least. A single capacitor of one unit is legal. The generator returns the cell's bounding box.
 
 Layout
 ------
@@ -55,6 +55,8 @@ Layout
 Each unit is a capm plate over a metal3 bottom plate, which encloses it by 0.14 um and runs 0.45 um further out on the left. That strip holds the via2 of the bottom plate and, on a dummy, the via3 that ties the top plate down to it. Unrelated metal3 must stay 1.34 um from a capm (capm.11 in Magic's rules), which sets the pitch at 11.8 um across and 11.5 um up for 10 um units.
 
 Every row of the core carries one metal4 track for each top-plate net across all of its units, and a unit's MIM contact lies under the track of its own net only. Every row carries one metal2 track for each bottom-plate net and the dummy net under its units, and a unit's via2 lands on the track of its own net. The dummy net's track runs last, furthest from the dummy tie. The rows of the ring carry the dummy net's track alone. So no wire changes layer inside the array, and every unit of a capacitor sees the same tracks. The top-plate tracks end on metal3 buses at the left edge and the bottom-plate tracks on metal3 buses at the right edge, where the ports are labelled. The tracks follow the order in which the capacitors are named.
+
+Each bus is 0.40 um wide and spans its tracks. On a core of one row a signal net's bus crosses a single track, so it is lengthened about that track to 0.60 um to meet the kit's minimum metal3 area of 0.24 um2 (met3.6). The generator chooses one row for 1 and 2 units and for every odd total that is prime, such as 3, 5, 7, 11 and 13. Every bus of a core with two rows or more crosses two tracks or more and is longer than that already.
 
 Cells
 -----

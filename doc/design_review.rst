@@ -3,7 +3,7 @@ Design review
 
 The CDS op-amp is the circuit of figure 2.19 of Design of a precision operational amplifier based on an extremely compact switched-capacitor architecture (the thesis below). It is built from transmission gates, common-centroid MIM arrays and single-stage amplifiers, as AMRET architecture describes (sections The op-amp and Budgets). Its offset and DC gain are set by the charge that the switches leave on vi1 and vi2, and its sign-off must fit a CI run of 60 minutes. Before design work, the plan was worked through with concrete failing cases, and it was changed for every case that held. This page keeps the result, so that you can see why the plan looks as it does and which test holds each fix.
 
-A finding is serious when a binding row of the specification would fail, moderate when a check or a planted fault would pass or fail for the wrong reason, and minor when a figure would be printed or modelled wrongly. Rows R1 to R8 come from the first review of the plan. Rows S1 and S2 come from the second review, which looked at the charge that S5 and the input switches move. Rows P1 to P18 come from the study of the input network and the review after the first landing, from a schematic run of the whole op-amp with real stages and from the review of the changes that this run made.
+A finding is serious when a binding row of the specification would fail, moderate when a check or a planted fault would pass or fail for the wrong reason, and minor when a figure would be printed or modelled wrongly. Rows R1 to R8 come from the first review of the plan. Rows S1 and S2 come from the second review, which looked at the charge that S5 and the input switches move. Rows P1 to P18 come from the study of the input network and the review after the first landing, from a schematic run of the whole op-amp with real stages and from the review of the changes that this run made. Rows Q1 to Q12 come from the review after the third landing, which measured the cost of simulating the op-amp with a transistor-level clock generator, ran the project's gate at the crossings of the operating range, drew a held-out random set of the new generators and ran the layout check on layouts drawn by the kit's own generators.
 
 Findings
 --------
@@ -796,3 +796,78 @@ The choice was reviewed apart from its study. The review started from the requir
      - Recorded here for the table of dummy sides and the sizing script (step 5).
 
 The review found sound that the study's figures reproduce, that the known charge reads 0.1152 fC, and that finding P9's 194 uV at ff does not appear with extracted cells and S5 and S6 on one edge (30.5 uV at the sample, 39.1 uV as a mean, at mid-supply).
+
+Review after the third landing
+------------------------------
+
+After the capacitor array, the pairs, mirrors and gain core, and the phase order on the real stages had landed, the plan was reviewed again. The review measured what a transistor-level clock generator costs in every bench of the op-amp, ran the project's gate at the crossings of the operating range with the feasibility decks, drew a held-out random set of parameters for the new generators (seed 41357) and ran the layout check on layouts drawn by the kit's own generators (rows Q1 to Q6). The changes that it made were then read against the requirements, the locked rows and the checkout, with short ngspice runs of kit cells, and that reading found nothing that eases a locked row (rows Q7 to Q12). The figures below come from the review's own runs in ngspice-45, except the reltol figure of row Q7, which the network decks record. The review's decks are not in the checkout, and none of its runs was repeated here. The generator cases Q5 and Q6 were confirmed on the checkout before their fixes: in tclsh on 2026-12-23, amret::pair_check accepted AABBBAAB and BBAA, and Magic drew every one-row array with met3.6 errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - In ngspice-45 at tt, on one thread and at reltol 1e-6, the extracted gain core, capacitor array and gates of one input network take 1.75 s of CPU per clock period with the KLU solver (3.3 s with Sparse). A chain of 56 sky130_fd_sc_hd__dlygate4sd3_1, about the 14 ns of gaps and leads that ff needs, takes 155 s per period by itself (4 s at reltol 1e-3) and 200 s per period beside the analog part, so every bench would run about 100 times slower. Sixteen clkinv_1 take 0.36 s per period, and six clkinv_1 stages driving 60 fF give 2.1 ns at ff for 0.53 s per period.
+     - Serious
+     - Each delay is one stage that drives a MOS capacitor drawn by the project, and the generator has as few cells and internal edges as its ten outputs allow. Every cell edge forces small time steps on the whole netlist, and RC mock-ups beside the analog part ran 3 times slower per period with 16 cells and 7 times with 30 at reltol 1e-6. The input-network buffer with the generator may take at most 3 times the CPU per period of the same buffer with ideal edges (AMRET architecture, section Clock generator).
+     - The buffer with ideal edges, benches/network_buffer.sp (see Buffer readout). Not built yet: amret_clockgen and its bench, which gives the CPU per period of that buffer with and without the generator (step 4), with the pending row library:clockgen.
+   * - Q2
+     - At 3 s of CPU per period for the extracted op-amp, the planned short forms of CMRR and PSRR (540 periods at each of five corners), the 1,000-period noise form, 45 offset runs of 44 periods and the fixed-common-mode gain at 8 G periods per level add up to about 11,000 periods. That is about 550 CPU minutes, where 60 minutes on 2 cores give 120.
+     - Serious
+     - CMRR and PSRR are fitted against vcm and its slope from two short sine runs (0 and 90 degrees), and bandwidth is read from one multi-tone run. Runs start from the settled nominal state and use the KLU solver and the loosest reltol that moves no figure by 5 % of its margin. The noise form is 300 periods with its bin spread printed, wide_dummy is caught on offset_corners, and a CPU table is kept. The planned table still came to about 165 CPU minutes, so every one of these levers is needed. See also R4, P17 and Q7.
+     - Not built yet: the CPU table (step 7) and the comparison of each short form with its full form at every corner.
+   * - Q3
+     - The worst closed resistance of amret_tgate_a over the input range is 17.8 kOhm at the locked ss corner (1.62 V, 125 C). At the crossings it is 102 kOhm at ss, 1.62 V, 27 C, 173 kOhm at ss, 1.8 V, -40 C, 366 kOhm at tt, 1.62 V, -40 C and 1.03 MOhm at ss, 1.62 V, -40 C, which with C1 is a time constant of 2.5 us. There the schematic op-amp reads 52.9 dB of CMRR. lvt gates as S1 to S3 raise it to 75.9 dB, but they leave 0.073 fC of level-dependent charge at tt (80.2 dB in the gain row) and leak 0.17 fC per phase at ff, 1.62 V, 125 C.
+     - Serious
+     - A switch study at the crossings chooses the gates for the whole range (step 6). It uses unit fingers, so that the main lvt pfet and its dummies fall in one width bin of the models, and takes Cs from the sizing script. Until the study holds, the datasheet states only the range that the measured crossings support. See also G1.
+     - Not built yet: the switch study (step 6) and the crossings (steps 6 and 11), with the pending row bench:crossings.
+   * - Q4
+     - The layout check passes all eight ring positions of a 3 x 3 cap_mim_m3_1 array that the kit's own generator draws, declared as 3 rows and 3 columns, although every unit in it is a working capacitor.
+     - Moderate
+     - A ring position passes only with a unit whose two plates are on one net (AMRET architecture, section Layout check). The kit's array is one of the cases, drawn by the kit's generator when the test runs.
+     - tests/layout_check.test, with the kit's 3 x 3 array drawn by its generator when the test runs (all eight ring positions fail), a project array with one ring unit wired onto a top-plate track, and the two plate orders of a working ring unit.
+   * - Q5
+     - 4 of the 8 arrays that the held-out draw accepted stopped the build on the kit's met3.6 rule. With one core row, the metal3 port bus of a signal net crosses a single track and is 0.40 um by 0.40 um, 0.16 um2 against the 0.24 um2 minimum area. amret::capcc chooses one row for 2 units and for every odd total that is prime (3, 5, 7, 11 and 13).
+     - Moderate
+     - The port bus is drawn at the minimum area or more, with cases of 1, 2, 3, 5 and 7 units.
+     - tests/generators.test (the one-row grid choices and the bus length at, just under and over the minimum) and tests/drawing.test, which draws one-row arrays of 1, 2, 3, 5, 7, 11 and 13 units in Magic and requires zero DRC errors. Before the fix, these drawings failed met3.6 only.
+   * - Q6
+     - amret::pair accepts AABBBAAB and BBAA, whose A and B centroids differ, while amret::mirror refuses a pattern that is off its centre.
+     - Minor
+     - amret::pair refuses a pattern whose two centroids differ, with cases in both orders.
+     - tests/generators.test, which refuses AABBBAAB, BBAA, their mirror images, ABAB and patterns one swap away from common centroid, and accepts ABBA, BAAB and two 8-unit patterns just inside the rule.
+   * - Q7
+     - The first count of the sign-off came to 3,325 periods (166 CPU minutes at 3 s per period), and it left out the real length of the fault runs, start-up, the settled state, settling and swing. The network decks record that reltol 1e-5 moves the change between levels by 0.004 fC (about 3 uV), which is more than 5 % of the gain row's margin at ff (about 1 uV, where the change is 34.4 uV against the 60 uV limit) and of the offset margin, so the plan's own rule keeps the offset and gain benches at 1e-6.
+     - Serious
+     - Every run is counted, about 3,560 periods or 180 CPU minutes at 3 s per period. The gain bench takes both levels in one run per corner, start-up is folded into the offset run, and the fixed-common-mode gain uses G = 10 (see P17). reltol is chosen for each bench at its least-margin corner, and "c" against "rc" for the op-amp's own wiring is measured as a lever. Starting values are computed in the same run, because ngspice only warns when an .ic names a missing node. The CPU per period with the generator is measured at reltol 1e-6 when the generator is built, and the plan states by how much the table misses 60 minutes on 2 cores. AMRET architecture, section Budgets, now plans 3.6 s per period, which gives about 210 CPU minutes.
+     - Not built yet: the CPU per period with amret_clockgen (step 4) and the CPU table (step 7).
+   * - Q8
+     - At tt, 1.62 V, -40 C the gate's 366 kOhm lets a and c follow the input by only 23 % per period, and a two-state charge model puts the buffer's -3 dB point near 71 kHz, under the 100 kHz row. A gate that lifted CMRR past 70 dB while staying near 300 kOhm would pass a crossing set without bandwidth.
+     - Moderate
+     - Bandwidth is one of the crossing benches and one of the figures that decide the switches (AMRET architecture, section Crossings).
+     - Not built yet: the switch study (step 6) and the crossings (steps 6 and 11).
+   * - Q9
+     - The switches would be chosen before the decks that judge them exist, because the op-amp netlist and its benches come in step 7. lvt gates also change the level-dependent charge that the phase study measured with ideal edges at the ff spacings.
+     - Moderate
+     - The switch study runs on the studies' input-network buffer with the generator's real edges and reads offset, gain, CMRR and bandwidth. The phase-order figures are taken again whenever the cells change.
+     - The input-network buffer with ideal edges, benches/network_buffer.sp. Not built yet: the switch study on it with the generator's edges (step 6).
+   * - Q10
+     - One clkinv_1 driving 400 fF draws about 1.5 uA at 2 MHz and gives 1.1 to 1.6 ns at ff, so the 14 ns of gaps and leads need 3.5 to 5 pF and 15 to 20 uA, against the 3 uA that the plan gave the generator. The delays also grow 2.5 to 4 times from ff to ss.
+     - Minor
+     - The current budget gives the generator 20 uA (85 uA in all, against the 120 uA row), the input network is run with the generator's edges at every corner, and the capacitors are recorded as a departure from a clock built from standard cells alone (AMRET architecture, section Clock generator).
+     - Not built yet: amret_clockgen and its bench at every corner (step 4), with the pending row library:clockgen.
+   * - Q11
+     - The layout check fits one grid to every MIM unit in a cell. A cap_mim_m3_1 used as a delay in the generator's row would fall off the grid of the op-amp's array, and its plates are on two nets.
+     - Minor
+     - The delays use MOS capacitors drawn with amret::row inside a guard ring.
+     - make check-layout, which reads the primitive cells now. Not built yet: make check-layout on amret_clockgen (step 4).
+   * - Q12
+     - On the schematic feasibility model, the fit of a sine, a cosine and a constant over periods 40 to 540 reads 79.15 / 78.39 dB at tt / ss, and the same run fitted over one whole signal period reads 80.25 / 76.59 dB. Over a quarter of the signal period the three functions are nearly collinear, and the constant takes up part of the sine. A design at 70.5 dB by the quarter-period form could be at 68.7 dB.
+     - Moderate
+     - Three short runs (no vcm, the sine started at 0 degrees and at 90 degrees) are fitted over settled period means against vcm and its slope. They read 79.52 / 76.02 dB, 0.7 and 0.6 dB under the whole-period form, in a fifth of the periods. The whole-period form is compared at every corner (AMRET architecture, section Benches and figures).
+     - Not built yet: the CMRR bench with its three short runs and its comparison with the whole-period form (step 7), under the pending rows amret:spec:\*.

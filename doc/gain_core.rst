@@ -133,7 +133,7 @@ amret::pair draws two devices of equal size on a common source, their units inte
      - 0.41, 0.30
      - guard ring width and clearance (um)
 
-These are refused with an error that names the limit: a finger under the kit minimum (0.42 um wide, 0.15 um long), an unknown device, a unit without a gate or drain net, a drain on the source net, a pair pattern with a letter other than A and B or with unequal units of A and B, a pair whose drains are one net, a mirror ratio that is not a whole number of units, two nets with odd units (the row cannot centre both), and a given mirror pattern with the wrong units or a net off the centre. Each row sits in an amret::guard ring of its own kind. The draw procedures return the ring's outer box and the tracks, and an extent procedure gives the ring's box without drawing.
+These are refused with an error that names the limit: a finger under the kit minimum (0.42 um wide, 0.15 um long), an unknown device, a unit without a gate or drain net, a drain on the source net, a pair pattern with a letter other than A and B, with unequal units of A and B or with different centroids of A and B (such as AABB, ABAB or AABBBAAB, while ABBA, BAAB and ABBAABBA are legal), a pair whose drains are one net, a mirror ratio that is not a whole number of units, two nets with odd units (the row cannot centre both), and a given mirror pattern with the wrong units or a net off the centre. Each row sits in an amret::guard ring of its own kind. The draw procedures return the ring's outer box and the tracks, and an extent procedure gives the ring's box without drawing.
 
 Layout
 ------

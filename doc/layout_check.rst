@@ -1,7 +1,7 @@
 Layout check
 ============
 
-The layout check reads the built GDS of every cell in Magic and looks for what LVS cannot see: a guard ring that is open or missing, a dummy capacitor left out of an array's ring, a row of fingers without its end dummies, and a transmission gate whose dummies are missing, misplaced or of the wrong width. Sign-off LVS drops shorted dummies, so their presence and size are checked here. The check reads drawn geometry and Magic's extraction of it, never the generators' bookkeeping.
+The layout check reads the built GDS of every cell in Magic and looks for what LVS cannot see: a guard ring that is open or missing, a dummy capacitor left out of an array's ring or wired as a working capacitor, a row of fingers without its end dummies, and a transmission gate whose dummies are missing, misplaced or of the wrong width. Sign-off LVS drops shorted dummies, so their presence and size are checked here. The check reads drawn geometry and Magic's extraction of it, never the generators' bookkeeping.
 
 You run it on every cell of the Makefile with:
 
@@ -27,8 +27,8 @@ Each file is read into Magic, the contents of every sky130_fd_sc_* cell are eras
      - guard ring missing around nfet at (x, y) um in CELL
    * - A transmission gate has one main nfet and one main pfet, and one dummy of each kind on each declared side (port A or B, labelled on metal1), at half the main device's width within 1 %, and no dummy elsewhere. A dummy is a device whose source and drain are one net.
      - dummy nfet missing on side A of CELL
-   * - A capacitor array has the declared number of rows and columns of MIM units, counted on a grid fitted to the unit positions, and a unit at every position of its outer ring.
-     - dummy capacitor missing at row 0 column 3 in CELL
+   * - A capacitor array has the declared number of rows and columns of MIM units, counted on a grid fitted to the unit positions, and a dummy at every position of its outer ring. A dummy is a unit whose two plates, the two terminals of the capacitor that Magic extracts there, are on one net.
+     - dummy capacitor missing at row 0 column 3 in CELL, or for a working unit dummy capacitor missing at row 1 column 0 in CELL (the unit there has its plates on two nets, TA and VSS)
    * - Each capacitor of an array (its units grouped by their two extracted nets, dummies left out) has its centroid at the centre of the array within a tenth of a pitch along each axis.
      - centroid of vi1/a off centre by (0.111, 0.000) pitch in CELL
    * - A cell declared with rows has that number of rows, each an island of diffusion with two or more gates.
@@ -48,7 +48,15 @@ The row generator in lib/amret/row.tcl ends every row with a dummy finger whose 
 
 When the dummy finger is not drawn, the outermost gate is that of the first unit. A rows value that is not a whole number of 1 or more stops the check before any layout is read.
 
-On the cells of 2026-12-23 the check prints 369 passed, 0 failed in 2 s. The amret_capcc_opamp array reads 8 rows and 9 columns at 11.8 um by 11.5 um, with every capacitor's centroid at the centre.
+A unit on the ring of an array whose plates are on two nets is a working capacitor, so its position is reported as a missing dummy, with the two nets. An array drawn by the kit's own generator (sky130_fd_pr__cap_mim_m3_1 with nx 3 and ny 3) joins the units of each column into one capacitor, so all eight positions of its ring are reported. The check does not judge the net that a dummy is tied to. A dummy on VDD among dummies on VSS passes, and so does one with both plates on a signal net, because a shorted unit still gives the outer core units the same surroundings. The check prints the nets of the ring with the number of dummies on each, as in
+
+::
+
+   amret_capcc_pair: dummy ring tied to VSS (16)
+
+so you can find a dummy on an unexpected net there. The array generator ties every dummy to its dummy net.
+
+On the cells built on 2026-12-23, make check-layout prints 404 passed, 0 failed in 4 s. The amret_capcc_opamp array reads 8 rows and 9 columns at 11.8 um by 11.5 um, with every capacitor's centroid at the centre and all 30 ring units tied to VSS.
 
 Faults
 ------
@@ -63,4 +71,5 @@ Limits
 - A main device drawn as several fingers counts as several main devices, so the unit-finger gate needs the check to group its fingers first.
 - An inner position left empty is not reported by position. It shows as a shifted centroid or, in LVS, as a missing unit.
 - A row end passes whenever its gate, source and drain share a net, even when that net is not the row's source.
-- Units are grouped by the net names that Magic extracts, so two plates that are labelled alike but not wired together count as one capacitor here. LVS catches the open.
+- Units are grouped by the net names that Magic extracts, so two plates that are labelled alike but not wired together count as one capacitor here, and a ring unit whose two plates carry one label but no wiring between them passes as a dummy. LVS catches the open.
+- A dummy tied to a signal net passes. It adds its plate parasitics to that net, which only the printed ring nets show.

@@ -38,6 +38,44 @@ test drawing-check-catches {a diffusion of 0.145 um, just under the width rule, 
     expr {$word eq "drc" && ($listed > 0 || $counted > 0)}
 } 1
 
+# Draw the one-row capacitor arrays in a second Magic run
+puts "drawing capacitor arrays with a one-row core in Magic"
+set arrays {}
+set cores {}
+set output ""
+set arrayStatus [catch {
+    cd $work
+    set output [exec magic -dnull -noconsole -rcfile $rcfile \
+        [file join $root tests cases capcc_one_row.tcl] 2>@1]
+} message]
+foreach line [split $output \n] {
+    if {[regexp {^variant (\S+) (.*)$} $line -> name rest]} {
+        dict set arrays $name $rest
+        puts "  $name: $rest"
+    } elseif {[regexp {^core (\S+) (.*)$} $line -> name rest]} {
+        dict set cores $name $rest
+    } elseif {[regexp {^drc: } $line]} {
+        puts "    $line"
+    }
+}
+
+test drawing-one-row-ran {Magic ran the one-row arrays script} {
+    list $arrayStatus [dict size $arrays]
+} {0 11}
+test drawing-one-row-cores {every array of the script has a one-row core} {
+    set cores
+} {capcc_units_1 {1 x 1} capcc_units_2 {1 x 2} capcc_units_3 {1 x 3} capcc_units_5 {1 x 5} capcc_units_7 {1 x 7} capcc_units_11 {1 x 11} capcc_units_13 {1 x 13} capcc_units_7_three {1 x 7} capcc_units_3_narrow {1 x 3}}
+foreach name {capcc_units_1 capcc_units_2 capcc_units_3 capcc_units_5 capcc_units_7 capcc_units_11 capcc_units_13
+        capcc_units_7_three capcc_units_3_narrow metal3_at_area} {
+    test drawing-$name "variant $name is clean in Magic DRC" {
+        expr {[dict exists $arrays $name] ? [dict get $arrays $name] : "missing"}
+    } {drc 0 0}
+}
+test drawing-metal3-area-catches {metal3 of 0.40 um x 0.595 um, just under the minimum area, is counted as an error} {
+    lassign [expr {[dict exists $arrays metal3_under_area] ? [dict get $arrays metal3_under_area] : "missing 0 0"}] word listed counted
+    expr {$word eq "drc" && ($listed > 0 || $counted > 0)}
+} 1
+
 # Build one cell twice and compare the two layouts
 proc buildOnce {name} {
     global root rcfile

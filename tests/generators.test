@@ -205,6 +205,53 @@ test capcc-rows-alone {rows without columns are refused} {
     refused {amret::capcc_check [list capacitors $pair rows 2]} "*give both rows and columns*"
 } refused
 
+# Arrays small enough for a one-row core
+proc core {args} {
+    set capacitors {}
+    set index 0
+    foreach units $args {
+        incr index
+        dict set capacitors C$index [list units $units nets [list T$index B$index] bottom B$index]
+    }
+    set p [amret::capcc_check [list capacitors $capacitors]]
+    return "[dict get $p rows] x [dict get $p columns]"
+}
+
+test capcc-one-row-cores {arrays of 1, 2, 3, 5, 7, 11 and 13 units take one core row} {
+    list [core 1] [core 2] [core 1 2] [core 1 4] [core 3 4] [core 5 6] [core 6 7]
+} {{1 x 1} {1 x 2} {1 x 3} {1 x 5} {1 x 7} {1 x 11} {1 x 13}}
+test capcc-two-rows {an array of 4 units takes a 2 x 2 core} {
+    core 2 2
+} {2 x 2}
+test capcc-two-single-units {two capacitors of one unit each are refused, so two capacitors need 3 units at least} {
+    refused {core 1 1} "*C1 and C2 have odd unit counts*"
+} refused
+
+# Port buses at the kit's minimum metal3 area of 0.24 um2
+proc busSpan {ys} {
+    lassign [amret::capccBusSpan $ys] y1 y2
+    list [format %.3f $y1] [format %.3f $y2] [format %.3f [expr {($y2 - $y1) * $amret::capBus}]]
+}
+
+test capcc-bus-one-track {a bus over one track is lengthened to 0.60 um about it} {
+    busSpan {5.0}
+} {4.700 5.300 0.240}
+test capcc-bus-just-short {a bus of 0.59 um over two tracks is lengthened to 0.60 um} {
+    busSpan {5.0 5.19}
+} {4.795 5.395 0.240}
+test capcc-bus-at-limit {a bus of 0.60 um over two tracks is kept} {
+    busSpan {5.0 5.2}
+} {4.800 5.400 0.240}
+test capcc-bus-long {a bus over several rows is kept, with its tracks in either order} {
+    list [busSpan {1.0 12.5 24.0}] [busSpan {24.0 1.0 12.5}]
+} {{0.800 24.200 9.360} {0.800 24.200 9.360}}
+test capcc-bus-no-track {a bus without a track is refused} {
+    refused {amret::capccBusSpan {}} "*a bus needs at least one track*"
+} refused
+test capcc-bus-garbled {a track height that is no number is refused} {
+    refused {amret::capccBusSpan {5.0 5.2x}} "*track height must be a number, not '5.2x'*"
+} refused
+
 # Placement of the units
 proc centroids {placement} {
     set sums {}
@@ -310,8 +357,33 @@ test pair-drains {a pair whose drains are one net is refused} {
     refused {amret::pair_check {da D db D}} "*two drains are one net*"
 } refused
 test pair-given-pattern {a given interleave is taken} {
-    dict get [amret::pairRow [amret::pair_check {pattern ABAB}]] units
-} {A B A B}
+    dict get [amret::pairRow [amret::pair_check {pattern BAAB}]] units
+} {B A A B}
+
+# Patterns whose two centroids differ, and patterns that share one
+test pair-centroid-review {the review's two patterns are refused, with the pattern named} {
+    list [refused {amret::pair_check {pattern AABBBAAB}} "*pair pattern 'AABBBAAB' has the centroid of A at unit 3 and of B at unit 4*"] \
+        [refused {amret::pair_check {pattern BBAA}} "*pair pattern 'BBAA' has the centroid of A at unit 2.5 and of B at unit 0.5*"]
+} {refused refused}
+test pair-centroid-swapped {the mirror images and swapped orders are refused too} {
+    list [refused {amret::pair_check {pattern BBAAABBA}} "*pair pattern 'BBAAABBA' has the centroid of A at unit 4 and of B at unit 3*"] \
+        [refused {amret::pair_check {pattern AABB}} "*pair pattern 'AABB' has the centroid of A at unit 0.5 and of B at unit 2.5*"]
+} {refused refused}
+test pair-centroid-alternate {an alternating pattern is refused in either order} {
+    list [refused {amret::pair_check {pattern ABAB}} "*pair pattern 'ABAB' has the centroid of A at unit 1 and of B at unit 2*"] \
+        [refused {amret::pair_check {pattern BABA}} "*pair pattern 'BABA' has the centroid of A at unit 2 and of B at unit 1*"] \
+        [refused {amret::pair_check {pattern AB}} "*pair pattern 'AB' has the centroid of A at unit 0 and of B at unit 1*"]
+} {refused refused refused}
+test pair-centroid-just-off {one swap of neighbours in ABBAABBA moves the centroids half a unit apart, in either direction} {
+    list [refused {amret::pair_check {pattern ABBABABA}} "*centroid of A at unit 3.75 and of B at unit 3.25*"] \
+        [refused {amret::pair_check {pattern BAABABAB}} "*centroid of A at unit 3.25 and of B at unit 3.75*"]
+} {refused refused}
+test pair-centroid-shared {common-centroid patterns of 4 and 8 units are taken} {
+    lmap pattern {ABBA BAAB ABBAABBA BAABBAAB} {dict get [amret::pair_check [list pattern $pattern]] pattern}
+} {ABBA BAAB ABBAABBA BAABBAAB}
+test pair-centroid-just-inside {an 8-unit pattern that alternates in each half shares its centroid} {
+    list [dict get [amret::pair_check {pattern ABABBABA}] pattern] [dict get [amret::pair_check {pattern AABBBBAA}] pattern]
+} {ABABBABA AABBBBAA}
 
 test mirror-defaults {the default mirror centres its reference between its output's units} {
     dict get [amret::mirrorRow [amret::mirror_check {}]] units

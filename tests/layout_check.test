@@ -129,7 +129,7 @@ foreach line [split $message \n] {
 }
 test layout-variants-drawn {Magic drew every layout variant} {
     list $drawn $written
-} {0 51}
+} {0 58}
 
 # Make the inputs that Magic does not draw
 set guard [file join $root build gds amret_guard_p.gds]
@@ -317,6 +317,50 @@ test layout-array-no-plate {a unit without its metal3 plate is no unit, so its c
 test layout-array-no-units {a declared array without units fails} {
     outcome [variant arr_no_units]
 } {1 {{no capacitor units in arr_no_units, declared an array of 4 rows and 5 columns}}}
+
+# Working units on the dummy ring
+puts "checking dummy ring wiring"
+set ringTable [file join $cases layout_ring_cells.tcl]
+test layout-array-ring-top-signal {ring units with the top plate on a signal net and the bottom on VSS fail} {
+    outcome [variant arr_ring_top_signal] $ringTable
+} {1 {{dummy capacitor missing at row 0 column 2 in arr_ring_top_signal (the unit there has its plates on two nets, TD and VSS)} {dummy capacitor missing at row 3 column 2 in arr_ring_top_signal (the unit there has its plates on two nets, TD and VSS)}}}
+test layout-array-ring-bottom-signal {ring units with the top plate on VSS and the bottom on a signal net fail} {
+    outcome [variant arr_ring_bottom_signal] $ringTable
+} {1 {{dummy capacitor missing at row 0 column 2 in arr_ring_bottom_signal (the unit there has its plates on two nets, VSS and BD)} {dummy capacitor missing at row 3 column 2 in arr_ring_bottom_signal (the unit there has its plates on two nets, VSS and BD)}}}
+test layout-array-ring-other-net {a dummy tied to VDD among dummies on VSS passes, and the ring's nets are printed} {
+    lassign [runCheck [list AMRET_LAYOUTS [variant arr_ring_other_net] AMRET_CELLS $ringTable]] code output
+    list [summarize $code $output] \
+        [regexp -line {^arr_ring_other_net: dummy ring tied to VSS \(13\), VDD \(1\)$} $output]
+} {{0 {}} 1}
+test layout-array-ring-signal-net {a dummy with both plates on a signal net passes, and that net is printed} {
+    lassign [runCheck [list AMRET_LAYOUTS [variant arr_ring_signal_net] AMRET_CELLS $ringTable]] code output
+    list [summarize $code $output] \
+        [regexp -line {^arr_ring_signal_net: dummy ring tied to VSS \(13\), TA \(1\)$} $output]
+} {{0 {}} 1}
+test layout-array-generated-clean {an array from the project's generator passes with its ring on VSS} {
+    lassign [runCheck [list AMRET_LAYOUTS [variant capcc_clean] AMRET_CELLS $ringTable]] code output
+    list [summarize $code $output] [regexp -line {^capcc_clean: dummy ring tied to VSS \(16\)$} $output]
+} {{0 {}} 1}
+test layout-array-generated-working {a generated array with one ring dummy wired to the TA track fails at that position} {
+    outcome [variant capcc_ring_working] $ringTable
+} {1 {{dummy capacitor missing at row 1 column 0 in capcc_ring_working (the unit there has its plates on two nets, TA and VSS)} {centroid of TA/VSS off centre by (-2.500, -0.500) pitch in capcc_ring_working}}}
+test layout-array-kit {the kit's own 3 by 3 array, every unit a working capacitor, fails at all eight ring positions} {
+    set handle [open [variant kit_mim_array] rb]
+    set stream [read $handle]
+    close $handle
+    lassign [outcome [variant kit_mim_array] $ringTable] status findings
+    set positions {}
+    set pattern {^dummy capacitor missing at row (\d+) column (\d+) in kit_mim_array \(the unit there has its plates on two nets, (\S+) and (\S+)\)$}
+    foreach finding $findings {
+        if {[regexp $pattern $finding -> row column top bottom] && $top ne $bottom} {
+            lappend positions $row,$column
+        }
+    }
+
+    # Each column of the kit's array is one capacitor, so the outer two also leave the centre
+    set centroids [llength [lsearch -all -glob $findings "centroid of * off centre by (*1.000, 0.000) pitch in kit_mim_array"]]
+    list [regexp {sky130_fd_pr__cap_mim_m3_1_\w+} $stream] $status $positions $centroids [llength $findings]
+} {1 1 {0,0 0,1 0,2 1,0 1,2 2,0 2,1 2,2} 2 10}
 
 # Rows of fingers
 puts "checking row faults"

@@ -13,6 +13,7 @@ namespace eval amret {
     variable capLowTrackGap 0.14
     variable capBus 0.40
     variable capBusGap 0.40
+    variable capBusArea 0.24
     variable capExtension 0.45
 }
 
@@ -447,9 +448,33 @@ proc amret::capcc_draw {parameters} {
 
 # Draw a port's bus on metal3 across its tracks and label it
 proc amret::capccBus {net x1 x2 ys index} {
-    variable capTrack
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $capTrack / 2.0}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $capTrack / 2.0}]
+    lassign [amret::capccBusSpan $ys] y1 y2
     amret::rect metal3 $x1 $y1 $x2 $y2
     amret::pin $net $x1 $y1 $x2 $y2 metal3 $index
+}
+
+# Find the lower and upper edge of a bus over its tracks
+#
+# A bus over a single track, as on a one-row core, would be 0.40 um
+# square and under the kit's minimum metal3 area (met3.6), so a short bus
+# is lengthened about its middle to that area.
+proc amret::capccBusSpan {ys} {
+    variable capTrack
+    variable capBus
+    variable capBusArea
+    amret::require [expr {[llength $ys] > 0}] "a bus needs at least one track"
+    foreach y $ys {
+        amret::number "track height" $y
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $capTrack / 2.0}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $capTrack / 2.0}]
+
+    # Lengthen a short bus, keeping its edges on the grid
+    set length [expr {ceil($capBusArea / $capBus / 0.005 - 1e-6) * 0.005}]
+    set short [expr {$length - ($y2 - $y1)}]
+    if {$short > 1e-9} {
+        set y1 [expr {floor(($y1 - $short / 2.0) / 0.005 + 1e-6) * 0.005}]
+        set y2 [expr {max($y2, $y1 + $length)}]
+    }
+    return [list $y1 $y2]
 }

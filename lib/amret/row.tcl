@@ -369,6 +369,15 @@ proc amret::pair_check {parameters} {
     set countB [regexp -all B $pattern]
     amret::require [expr {$countA == $countB}] \
         "pair pattern '$pattern' has $countA units of A and $countB of B, which do not match"
+
+    # Refuse a pattern whose two devices do not share a centroid
+    set units [split $pattern ""]
+    set centroidA [expr {[tcl::mathop::+ {*}[lsearch -all -exact $units A]] / double($countA)}]
+    set centroidB [expr {[tcl::mathop::+ {*}[lsearch -all -exact $units B]] / double($countB)}]
+    amret::require [expr {abs($centroidA - $centroidB) < 1e-9}] \
+        [format "pair pattern '%s' has the centroid of A at unit %g and of B at unit %g (counted from 0 at the left), which must coincide" \
+            $pattern $centroidA $centroidB]
+
     amret::require [expr {[dict get $p da] ne [dict get $p db]}] "the pair's two drains are one net"
     set row [amret::pairRow $p]
     amret::row_check $row

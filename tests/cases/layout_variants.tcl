@@ -173,6 +173,38 @@ proc narrowEnd {gate by} {
 set common [assign {TA BA} {1,1 2,3} {TB BB} {2,1 1,3} {TC BC} {1,2 2,2}]
 set block {2,2 2,3 2,4 3,2 3,3 3,4 4,2 4,3 4,4}
 
+# Parameters of amret_capcc_pair
+set pair {rows 2 columns 4 capacitors {
+    CA {units 4 nets {TA BA} bottom BA}
+    CB {units 4 nets {TB BB} bottom BB}
+}}
+
+# Wire a dummy of a generated array to a net's top-plate track
+#
+# Its top-plate contact moves under the metal4 track of the net, which
+# crosses every unit of a core row, and its bottom plate stays on the
+# dummy net.
+proc tieToTrack {parameters row column net} {
+    set checked [amret::capcc_check $parameters]
+    set w [dict get $checked w]
+    set l [dict get $checked l]
+    set topNets [dict get $checked topNets]
+    lassign [amret::capccSlots $l [llength $topNets] [llength [dict get $checked bottomNets]]] - high
+    box values -1000000 -1000000 1000000 1000000
+    select clear
+    select area mimcap
+    lassign [lmap value [select bbox] {expr {$value * 0.005}}] x1 y1 x2 y2
+    select clear
+    set pitchX [expr {($x2 - $x1 - $w) / ([dict get $checked columns] + 1)}]
+    set pitchY [expr {($y2 - $y1 - $l) / ([dict get $checked rows] + 1)}]
+    set x0 [expr {$x1 + $column * $pitchX}]
+    set y0 [expr {$y1 + $row * $pitchY}]
+    box values [amret::um $x0] [amret::um $y0] [amret::um [expr {$x0 + $w}]] [amret::um [expr {$y0 + $l}]]
+    erase mimcc
+    set y [expr {$y0 + [lindex $high [expr {[lsearch -exact $topNets $net] + 1}]]}]
+    amret::rect mimcc [expr {$x0 + 0.5}] [expr {$y - 0.16}] [expr {$x0 + $w - 0.5}] [expr {$y + 0.16}]
+}
+
 # Draw an nfet in its ring and cut the ring's right side over a gap in um
 proc cutRing {gap} {
     lassign [amret::ringcell_draw p nfet_01v8 2 0.5] x1 y1 x2 y2
@@ -322,6 +354,20 @@ set variants [list \
     } \
     arr_no_units {
         amret::ringcell_draw p nfet_01v8 2 0.5
+    } \
+    arr_ring_top_signal [list mimArray 4 5 [dict merge $common [assign {TD VSS} {0,2 3,2}]]] \
+    arr_ring_bottom_signal [list mimArray 4 5 [dict merge $common [assign {VSS BD} {0,2 3,2}]]] \
+    arr_ring_other_net [list mimArray 4 5 [dict merge $common [assign {VDD VDD} {0,2}]]] \
+    arr_ring_signal_net [list mimArray 4 5 [dict merge $common [assign {TA TA} {1,0}]]] \
+    capcc_clean {
+        amret::capcc_draw $pair
+    } \
+    capcc_ring_working {
+        amret::capcc_draw $pair
+        tieToTrack $pair 1 0 TA
+    } \
+    kit_mim_array {
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 kit_array nx 3 ny 3
     } \
     undeclared_cell {
         amret::ringcell_draw p nfet_01v8 2 0.5

@@ -74,7 +74,7 @@ amret::capcc_draw {rows 2 columns 4 capacitors {
 }}
 ```
 
-Its parameters are capacitors, w and l of a unit (default 10 um, at least 1 um), rows and columns of the core (chosen when left out) and dummy (default VSS). An odd unit count needs a core with a centre unit, and only one capacitor can take it. Top-plate ports are on metal3 at the left edge and bottom-plate ports at the right edge. doc/capcc.rst describes the placement, the wiring and the extracted figures.
+Its parameters are capacitors, w and l of a unit (default 10 um, at least 1 um), rows and columns of the core (chosen when left out) and dummy (default VSS). An odd unit count needs a core with a centre unit, and only one capacitor can take it. A single capacitor is allowed, so the smallest array is one unit, and two capacitors need 3 units at least. Top-plate ports are on metal3 at the left edge and bottom-plate ports at the right edge. Where a port's bus crosses a single track, as on a core of one row, it is lengthened to the kit's minimum metal3 area (met3.6). doc/capcc.rst describes the placement, the wiring and the extracted figures.
 
 ### amret::row, amret::pair and amret::mirror
 
@@ -85,7 +85,7 @@ amret::pair_draw {w 6 l 2 pattern ABBA ga vi1 gb vref da vu1 db vref}
 amret::mirror_draw {type pfet_01v8 w 2 l 3 reference pbias ratios {pbias 1 vu1 4 vref 4 out 6}}
 ```
 
-A finger under the kit minimum, an unknown pattern, unequal units of A and B, a ratio that is not a whole number, and two nets with odd units, which the row cannot centre, are refused. The draw procedures return the ring's box and the tracks, for wiring at the level above. doc/gain_core.rst gives every parameter.
+A finger under the kit minimum, an unknown pattern, unequal units of A and B, a pair pattern whose A and B centroids differ (AABB and ABAB are refused, ABBA and ABBAABBA are legal), a ratio that is not a whole number, and two nets with odd units, which the row cannot centre, are refused. The draw procedures return the ring's box and the tracks, for wiring at the level above. doc/gain_core.rst gives every parameter.
 
 ## Cells
 
