@@ -4,8 +4,8 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = amret_tgate_s amret_tgate_a amret_tgate_n amret_tgate_u amret_guard_p amret_guard_n \
 	amret_capcc_opamp amret_capcc_pair amret_pair_a1 amret_mirror_n amret_mirror_p amret_row_a2 \
-	amret_gain_core
-LIBRARY = lib/amret/amret.tcl lib/amret/capcc.tcl lib/amret/row.tcl lib/amret/pkgIndex.tcl layout/common.tcl
+	amret_gain_core amret_clockgen
+LIBRARY = lib/amret/amret.tcl lib/amret/capcc.tcl lib/amret/row.tcl lib/amret/cellrow.tcl lib/amret/pkgIndex.tcl layout/common.tcl
 
 .PHONY: all test check check-layout studies clean $(CELLS)
 

@@ -9,8 +9,9 @@ base = dict(s1="amret_tgate_a", s3="amret_tgate_s", s4="amret_tgate_a", s5="amre
             ck1="phi1s", ck4="phi2", ck5="phi1", ck6="phi1")
 
 # One copy of the network with its seven switches
-def copy(n, level, o, inn=None):
+def copy(n, level, o, inn=None, clock=""):
     c = dict(base); c.update(o)
+    pins = lambda phase: f"{phase}{clock} {phase}b{clock}"
     net = c.get("network", "network")
     if net == "network":
         lines = [f"xcaps_{n} vi1_{n} vref_{n} h_{n} vi2_{n} a_{n} c_{n} t_{n} vu1_{n} out_{n} 0 amret_capcc_opamp",
@@ -19,22 +20,33 @@ def copy(n, level, o, inn=None):
     else:
         lines = [f"xnet_{n} a_{n} c_{n} t_{n} h_{n} vi1_{n} vi2_{n} vu1_{n} vref_{n} out_{n} vdd 0 {net}"]
     lines += [
-     f"xs1_{n} a_{n} {inn or level} {c['ck1']} {c['ck1']}b vdd 0 {c['s1']}",
-     f"xs2_{n} c_{n} {level} {c['ck1']} {c['ck1']}b vdd 0 {c.get('s2', c['s1'])}",
-     f"xs3_{n} a_{n} c_{n} phi2 phi2b vdd 0 {c['s3']}",
-     f"xs4_{n} t_{n} vu1_{n} {c['ck4']} {c['ck4']}b vdd 0 {c['s4']}",
-     f"xs5_{n} t_{n} vi2_{n} {c['ck5']} {c['ck5']}b vdd 0 {c['s5']}",
-     f"xs6_{n} vi1_{n} h_{n} {c['ck6']} {c['ck6']}b vdd 0 {c['s6']}",
-     f"xs7_{n} h_{n} vref_{n} phi2 phi2b vdd 0 {c['s7']}"]
+     f"xs1_{n} a_{n} {inn or level} {pins(c['ck1'])} vdd 0 {c['s1']}",
+     f"xs2_{n} c_{n} {level} {pins(c['ck1'])} vdd 0 {c.get('s2', c['s1'])}",
+     f"xs3_{n} a_{n} c_{n} {pins('phi2')} vdd 0 {c['s3']}",
+     f"xs4_{n} t_{n} vu1_{n} {pins(c['ck4'])} vdd 0 {c['s4']}",
+     f"xs5_{n} t_{n} vi2_{n} {pins(c['ck5'])} vdd 0 {c['s5']}",
+     f"xs6_{n} vi1_{n} h_{n} {pins(c['ck6'])} vdd 0 {c['s6']}",
+     f"xs7_{n} h_{n} vref_{n} {pins('phi2')} vdd 0 {c['s7']}"]
     for extra in c.get("extra", []):
         lines.append(extra.format(n=n))
     return "\n".join(lines) + "\n"
 
 # Title, supplies, levels and phases of every deck
-def header(title, intro):
-    return [f"* {title}\n", "* Written by benches/network_decks.py, which you edit instead\n", "\n", intro, "\n",
-            "Vsupply vdd 0 {vdd}\nVlow low 0 {vdd/2-0.3}\nVhigh high 0 {vdd/2+0.3}\n",
-            "xphases phi1s phi1sb phi1e phi1eb phi1 phi1b phi2e phi2eb phi2 phi2b phases\n\n"]
+#
+# With generators, every copy has its own amret_clockgen driven by one CLK,
+# which falls when the ideal phi1s would.
+def header(title, intro, generators=()):
+    out = [f"* {title}\n", "* Written by benches/network_decks.py, which you edit instead\n", "\n", intro, "\n",
+           "Vsupply vdd 0 {vdd}\nVlow low 0 {vdd/2-0.3}\nVhigh high 0 {vdd/2+0.3}\n"]
+    if not generators:
+        out.append("xphases phi1s phi1sb phi1e phi1eb phi1 phi1b phi2e phi2eb phi2 phi2b phases\n\n")
+        return out
+    out.append("Vclk clk 0 pulse({vdd} 0 120n 0.5n 0.5n 249.5n 500n)\n")
+    for n in generators:
+        outputs = " ".join(f"{phase}_{n} {phase}b_{n}" for phase in ("phi1s", "phi1e", "phi1", "phi2e", "phi2"))
+        out.append(f"xclock_{n} clk {outputs} vdd 0 amret_clockgen\n")
+    out.append("\n")
+    return out
 
 # One deck with a copy at each level for every case
 def deck(title, intro, cases, levels=("low", "high"), echo="", step="5n"):
@@ -221,20 +233,26 @@ open(folder + '/network_one_edge.sp','w').write(deck("Input network on the real 
     echo="network_one_edge: 15 periods, five sets of real gates at two levels"))
 
 # Buffer readout, at every corner
-def bufferDeck(title, intro, cases, echo):
-    out = header(title, intro)
+def bufferDeck(title, intro, cases, echo, clocked=False, reltol="1e-6", timed=False):
+    copies = [f"{name}_{level}" for name, about, options in cases for level in ("low", "high")]
+    out = header(title, intro, copies if clocked else ())
     names = []
     for name, about, options in cases:
         out.append(f"* {about}\n")
         for level in ("low", "high"):
-            out.append(copy(f"{name}_{level}", level, options, inn=f"out_{name}_{level}"))
+            n = f"{name}_{level}"
+            out.append(copy(n, level, options, inn=f"out_{n}", clock=f"_{n}" if clocked else ""))
         out.append("Cload_%s_low out_%s_low 0 5p\nCload_%s_high out_%s_high 0 5p\n\n" % (name, name, name, name))
         names.append(name)
     vectors = " ".join(f"v(out_{n}_{l})" for n in names for l in ("low", "high"))
-    out.append("* Tighten reltol, because 1e-5 moves the change between levels by 0.004 fC.\n.options reltol=1e-6\n\n")
+    if reltol == "1e-6":
+        out.append("* Tighten reltol, because 1e-5 moves the change between levels by 0.004 fC.\n")
+    out.append(f".options {'klu ' if timed else ''}reltol={reltol}\n\n")
     out.append(".control\n")
     out.append(f'echo "{echo}"\n')
     out.append("tran 5n 15.2u\n")
+    if timed:
+        out.append("rusage time\n")
     out.append(f"linearize v(low) v(high) {vectors}\n\n")
     out.append("""* Read V(OUT) - V(INP) as the mean over periods 26 to 30 and 10 ns before phi1s falls in period 29
 let start = 2600
@@ -271,3 +289,19 @@ cases = [
 ]
 open(folder + '/network_buffer.sp','w').write(bufferDeck("Input network on the real stages, buffer", intro, cases,
     echo="network_buffer: 30 periods, two networks as buffers at two levels"))
+
+# The planned network alone, with ideal edges and with the clock generator
+intro = """* The planned network of the buffer deck alone, with the ideal phases of
+* the phase-order study. Its CPU time is the reference for the generator's.
+"""
+cases = [("plan", "S4 on phi2e, S3 as amret_tgate_u, S5 on phi1e", dict(ck4="phi2e", s3="amret_tgate_u", ck5="phi1e"))]
+open(folder + '/network_ideal.sp','w').write(bufferDeck("Input network on the real stages, buffer with ideal edges", intro, cases,
+    echo="network_ideal: 30 periods, the planned network as a buffer at two levels", timed=True))
+
+intro = """* The planned network of the buffer deck, each copy driven by its own
+* clock generator, whose CLK falls when the ideal phi1s would.
+"""
+open(folder + '/network_clocked.sp','w').write(bufferDeck("Input network on the real stages, buffer with the clock generator", intro,
+    cases, echo="network_clocked: 30 periods, the planned network with its generator at two levels", clocked=True, timed=True))
+open(folder + '/network_clocked_loose.sp','w').write(bufferDeck("Input network on the real stages, buffer with the clock generator at reltol 1e-5",
+    intro, cases, echo="network_clocked_loose: 30 periods, as network_clocked at reltol 1e-5", clocked=True, reltol="1e-5", timed=True))

@@ -17,4 +17,5 @@ set cells {
     amret_mirror_p {rows 1}
     amret_row_a2 {rows 1}
     amret_gain_core {rows 4}
+    amret_clockgen {rows 1}
 }

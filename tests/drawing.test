@@ -76,6 +76,36 @@ test drawing-metal3-area-catches {metal3 of 0.40 um x 0.595 um, just under the m
     expr {$word eq "drc" && ($listed > 0 || $counted > 0)}
 } 1
 
+# Draw standard-cell rows and MOS capacitor rows in a third Magic run
+puts "drawing standard-cell rows and MOS capacitor rows in Magic"
+set rows {}
+set output ""
+set rowStatus [catch {
+    cd $work
+    set output [exec magic -dnull -noconsole -rcfile $rcfile \
+        [file join $root tests cases draw_cellrow.tcl] 2>@1]
+} message]
+foreach line [split $output \n] {
+    if {[regexp {^variant (\S+) (.*)$} $line -> name rest]} {
+        dict set rows $name $rest
+        puts "  $name: $rest"
+    } elseif {[regexp {^drc: } $line]} {
+        puts "    $line"
+    }
+}
+
+test drawing-rows-ran {Magic ran the rows script} {
+    list $rowStatus [dict size $rows]
+} {0 4}
+
+# The nor3_1 row can take drops 0.40 um apart (C, B, Y and A at 0.635, 1.14,
+# 1.54 and 2.03 um), so it must be drawn, not refused.
+foreach name {cellrow_chain cellrow_nor3 moscap_row moscap_pfet} {
+    test drawing-$name "variant $name is clean in Magic DRC" {
+        expr {[dict exists $rows $name] ? [dict get $rows $name] : "missing"}
+    } {drc 0 0}
+}
+
 # Build one cell twice and compare the two layouts
 proc buildOnce {name} {
     global root rcfile

@@ -433,4 +433,186 @@ test mirror-pattern-even {an even row is filled from the middle pair out} {
     amret::mirrorPattern {REF 2 A 2 B 2} REF
 } {B A REF REF A B}
 
+# Shorted rows, whose drains sit on the source net
+test row-shorted {a shorted row takes its drains on the source net} {
+    dict get [amret::row_check {shorted 1 units {A B} gates {A G B H} drains {A VSS B VSS}}] shorted
+} 1
+test row-shorted-drain {a shorted row with one drain off the source net is refused} {
+    refused {amret::row_check {shorted 1 units {A B} gates {A G B H} drains {A VSS B D}}} \
+        "*unit B of a shorted row has its drain on D, not on the source net VSS*"
+} refused
+test row-shorted-flag {shorted must be 0 or 1} {
+    list [refused {amret::row_check {shorted 2}} "*shorted must be 0 or 1, not '2'*"] \
+        [refused {amret::row_check {shorted yes}} "*shorted must be 0 or 1, not 'yes'*"]
+} {refused refused}
+
+# MOS capacitor rows
+test moscap-legal {each net takes its count of units, all drains on the rail} {
+    set row [amret::moscapRow [amret::moscap_check {units {x1 2 x2 3}}]]
+    list [dict get $row units] [dict get $row drains] [dict get $row source] [dict get $row shorted]
+} {{x1 x1 x2 x2 x2} {x1 VSS x2 VSS} VSS 1}
+test moscap-pfet-rail {a pfet row sits on VDD} {
+    dict get [amret::moscapRow [amret::moscap_check {type pfet_01v8 units {C 1}}]] source
+} VDD
+test moscap-units-garbled {a unit list that is not nets with counts is refused} {
+    list [refused {amret::moscap_check {units {x1 2 x2}}} "*moscap units must name each net with its count of units, not 'x1 2 x2'*"] \
+        [refused {amret::moscap_check {units {}}} "*moscap units must name each net*not ''*"]
+} {refused refused}
+test moscap-count {a count of 0, 1.5 or x is refused, and 1 is taken} {
+    list [refused {amret::moscap_check {units {C 0}}} "*units of C must be a whole number of 1 or more, not '0'*"] \
+        [refused {amret::moscap_check {units {C 1.5}}} "*units of C must be a whole number of 1 or more, not '1.5'*"] \
+        [refused {amret::moscap_check {units {C x}}} "*units of C must be a whole number of 1 or more, not 'x'*"] \
+        [dict get [amret::moscap_check {units {C 1}}] units]
+} {refused refused refused {C 1}}
+test moscap-net-garbled {a net name that is not a plain word is refused} {
+    list [refused {amret::moscap_check {units {1C 2}}} "*moscap net '1C' is not a plain net name*"] \
+        [refused {amret::moscap_check {units {C-1 2}}} "*moscap net 'C-1' is not a plain net name*"]
+} {refused refused}
+test moscap-key-unknown {an unknown key is refused} {
+    refused {amret::moscap_check {units {C 1} width 4}} "*unknown moscap parameter 'width'*"
+} refused
+test moscap-width-under {a finger of 0.415 um is refused} {
+    refused {amret::moscap_check {units {C 1} w 0.415}} "*row finger width 0.415 um is under the nfet_01v8 minimum*"
+} refused
+test moscap-net-twice {a net given twice is refused, not counted once} {
+    refused {amret::moscap_check {units {C 1 C 2}}} "*C*twice*"
+} refused
+test moscap-net-on-rail {a capacitor net on the rail, which shorts its plates, is refused} {
+    list [refused {amret::moscap_check {units {VSS 2}}} "*VSS*"] \
+        [refused {amret::moscap_check {units {C 1} rail C}} "*C*"]
+} {refused refused}
+test moscap-type {a device of another kit is refused with its name} {
+    refused {amret::moscap_check {type nfet_nokit}} "*unknown device 'nfet_nokit'*"
+} refused
+
+# Standard-cell rows read from the kit's LEF
+set kit sky130_fd_sc_hd__
+set chain [list [list i1 ${kit}inv_1 {A a Y b}] [list i2 ${kit}inv_1 {A b Y c}] \
+    [list i3 ${kit}inv_1 {A c Y d}] [list n1 ${kit}nand2_1 {A d B a Y e}]]
+
+test cellrow-legal {an inverter chain and a nand2 pass their check} {
+    llength [dict get [amret::cellrow_check [list cells $chain reach {a 8.0}]] cells]
+} 4
+test cellrow-extent {the chain and its two taps span 6.44 um of one row} {
+    lmap value [amret::cellrow_extent [list cells $chain]] {format %.3f $value}
+} {0.000 0.000 6.440 2.720}
+test cellrow-empty {a row without cells is refused} {
+    refused {amret::cellrow_check {}} "*a cell row needs at least one cell*"
+} refused
+test cellrow-type-unknown {a cell type that the kit lacks is refused} {
+    refused {amret::cellrow_check [list cells [list [list i1 ${kit}nokit_1 {A a Y b}]]]} \
+        "*no cell sky130_fd_sc_hd__nokit_1 in the cell library*"
+} refused
+test cellrow-other-library {a cell of another library is refused} {
+    refused {amret::cellrow_check {cells {{i1 sky130_fd_sc_nokit__inv_1 {A a Y b}}}}} \
+        "*cell sky130_fd_sc_nokit__inv_1 is not of sky130_fd_sc_hd*"
+} refused
+test cellrow-pin-no-net {a pin without a net is refused} {
+    refused {amret::cellrow_check [list cells [list [list i1 ${kit}inv_1 {A a}]]]} "*pin Y of i1 has no net*"
+} refused
+test cellrow-pin-unknown {a pin that the cell does not have is refused} {
+    refused {amret::cellrow_check [list cells [list [list i1 ${kit}inv_1 {A a Y b B c}]]]} \
+        "*sky130_fd_sc_hd__inv_1 has no pin B*"
+} refused
+test cellrow-pin-twice {a pin given two nets is refused} {
+    refused {amret::cellrow_check [list cells [list [list i1 ${kit}inv_1 {A a A c Y b}]]]} "*pin A*"
+} refused
+test cellrow-name-twice {a cell name used twice is refused} {
+    refused {amret::cellrow_check [list cells [list [list i1 ${kit}inv_1 {A a Y b}] [list i1 ${kit}inv_1 {A b Y c}]]]} \
+        "*cell name i1 is used twice*"
+} refused
+test cellrow-cell-garbled {a cell without its pins, an odd pin list and a bad net name are refused} {
+    list [refused {amret::cellrow_check [list cells [list [list i1 ${kit}inv_1]]]} "*each cell is a name, a type and its pins*"] \
+        [refused {amret::cellrow_check [list cells [list [list i1 ${kit}inv_1 {A a Y}]]]} "*pins of i1 must be pin and net pairs*"] \
+        [refused {amret::cellrow_check [list cells [list [list i1 ${kit}inv_1 {A 1a Y b}]]]} "*net of i1/A '1a' is not a plain net name*"]
+} {refused refused refused}
+test cellrow-reach-garbled {a reach list that is not nets with their x is refused} {
+    list [refused {amret::cellrow_check [list cells $chain reach {a 8.0 b}]} "*reach must be nets, each with its x, not 'a 8.0 b'*"] \
+        [refused {amret::cellrow_check [list cells $chain reach {a 8.0x}]} "*x to reach for a must be a number, not '8.0x'*"] \
+        [refused {amret::cellrow_check [list cells $chain reach {1a 8.0}]} "*net to reach '1a' is not a plain net name*"]
+} {refused refused refused}
+test cellrow-reach-unknown-net {a reach for a net that no pin carries is refused} {
+    refused {amret::cellrow_check [list cells $chain reach {nokit_net 8.0}]} "*nokit_net*"
+} refused
+test cellrow-taps {taps 2 um apart are legal, 1.995 um apart are refused} {
+    list [dict get [amret::cellrow_check [list cells $chain tapEvery 2.0]] tapEvery] \
+        [refused {amret::cellrow_check [list cells $chain tapEvery 1.995]} "*taps must be at least 2 um apart*"] \
+        [refused {amret::cellrow_check [list cells $chain tapEvery 2x]} "*tapEvery must be a number*"]
+} {2.0 refused refused}
+test cellrow-origin-garbled {an origin that is not two numbers is refused} {
+    refused {amret::cellrow_check [list cells $chain at {0 x}]} "*origin*"
+} refused
+test cellrow-extend-negative {a negative track extension, which would let tracks of two nets overlap, is refused} {
+    refused {amret::cellrow_check [list cells $chain extend -1]} "*extend*"
+} refused
+
+# Contacts and drops of a row, placed outside Magic
+proc rowAccess {parameters} {
+    set p [amret::cellrow_check $parameters]
+    lassign [amret::cellrowPlace $p] placed right
+    return [amret::cellrowAccess $placed 0]
+}
+
+test cellrow-drops-apart {every drop of the chain sits on its own pin, 0.40 um or more from the next} {
+    set access [rowAccess [list cells $chain]]
+    set xs [lsort -real [lmap point $access {lindex $point 3}]]
+    set closest 1e9
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        set closest [expr {min($closest, $right - $left)}]
+    }
+    list [llength $access] [expr {$closest >= 0.40 - 1e-9}]
+} {9 1}
+
+# Cell library read from another LEF
+proc fromLef {name command pattern} {
+    set amret::cellLef [file join $::root tests cases $name]
+    set result [uplevel 1 [list refused $command $pattern]]
+    set amret::cellLef ""
+    return $result
+}
+proc lefAccess {name parameters} {
+    set amret::cellLef [file join $::root tests cases $name]
+    set failed [catch {rowAccess $parameters} result]
+    set amret::cellLef ""
+    return -code [expr {$failed ? "error" : "ok"}] $result
+}
+
+test cellrow-lef-other {a made-up cell is read from another LEF, and only from there} {
+    set access [lefAccess cellrow_made_up.lef {cells {{b1 sky130_fd_sc_hd__nokit_buf {A a X x}}}}]
+    list [lmap point $access {format "%s %.3f %.3f" [lindex $point 1] [lindex $point 3] [lindex $point 4]}] \
+        [refused {amret::cellrow_check {cells {{b1 sky130_fd_sc_hd__nokit_buf {A a X x}}}}} "*no cell sky130_fd_sc_hd__nokit_buf*"]
+} {{{A 0.745 1.100} {X 1.345 1.400}} refused}
+test cellrow-drops-close {two pins 0.30 um apart cannot get drops 0.40 um apart} {
+    refused {lefAccess cellrow_made_up.lef {cells {{c1 sky130_fd_sc_hd__nokit_close {A a B b}}}}} \
+        "*no free place for a contact on pin B of c1*"
+} refused
+test cellrow-lef-no-size {a macro without a size is refused} {
+    fromLef cellrow_garbled.lef {amret::cellrow_check {cells {{c1 sky130_fd_sc_hd__nokit_nosize {A a}}}}} \
+        "*cell sky130_fd_sc_hd__nokit_nosize has no size*"
+} refused
+test cellrow-lef-no-end {a macro without its END line is refused} {
+    fromLef cellrow_garbled.lef {amret::cellrow_check {cells {{c1 sky130_fd_sc_hd__nokit_noend {A a}}}}} \
+        "*cell sky130_fd_sc_hd__nokit_noend has no end in the LEF*"
+} refused
+test cellrow-lef-no-li1 {a signal pin without local interconnect is refused} {
+    fromLef cellrow_garbled.lef {amret::cellrow_check {cells {{c1 sky130_fd_sc_hd__nokit_metal {A a}}}}} \
+        "*pin A of sky130_fd_sc_hd__nokit_metal has no li1 shape*"
+} refused
+test cellrow-lef-size-garbled {a size that is no number is refused} {
+    fromLef cellrow_garbled.lef {amret::cellrow_check {cells {{c1 sky130_fd_sc_hd__nokit_badsize {A a}}}}} \
+        "*sky130_fd_sc_hd__nokit_badsize*size*"
+} refused
+test cellrow-lef-rect-garbled {a pin rectangle that cannot be read is refused, not left out} {
+    fromLef cellrow_garbled.lef {amret::cellrow_check {cells {{c1 sky130_fd_sc_hd__nokit_badrect {A a}}}}} \
+        "*sky130_fd_sc_hd__nokit_badrect*"
+} refused
+test cellrow-lef-pin-end {a pin without its END line is refused, not left out} {
+    fromLef cellrow_garbled.lef {amret::cellrow_check {cells {{c1 sky130_fd_sc_hd__nokit_pinend {Y y}}}}} \
+        "*sky130_fd_sc_hd__nokit_pinend*"
+} refused
+test cellrow-lef-missing {a LEF that cannot be read is refused} {
+    fromLef cellrow_nokit.lef {amret::cellrow_check {cells {{c1 sky130_fd_sc_hd__nokit_buf {A a X x}}}}} \
+        "*cannot read the cell library's LEF at*cellrow_nokit.lef*"
+} refused
+
 cleanupTests

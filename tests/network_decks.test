@@ -13,7 +13,7 @@ file mkdir $work
 set written [catch {exec python3 [file join $root benches network_decks.py] $work 2>@1} message]
 test network-decks-written {the generator writes its decks} {
     list $written [llength [glob -nocomplain -directory $work network_*.sp]]
-} {0 9}
+} {0 12}
 
 foreach path [lsort [glob -nocomplain -directory $work network_*.sp]] {
     set name [file tail $path]

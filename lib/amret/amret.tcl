@@ -572,3 +572,6 @@ source [file join [file dirname [info script]] capcc.tcl]
 
 # Rows, pairs and mirrors
 source [file join [file dirname [info script]] row.tcl]
+
+# Rows of kit standard cells
+source [file join [file dirname [info script]] cellrow.tcl]

@@ -24,7 +24,7 @@ namespace eval amret {
 
 proc amret::row_defaults {} {
     return {type nfet_01v8 w 1 l 0.5 units {A} gates {A G} drains {A D} source "" tie 1 flip 0
-        at {0 0} ring 0.41 clearance 0.30}
+        shorted 0 at {0 0} ring 0.41 clearance 0.30}
 }
 
 proc amret::row_check {parameters} {
@@ -38,7 +38,7 @@ proc amret::row_check {parameters} {
     }
     amret::checkDevice $type [dict get $p w] [dict get $p l] "row finger"
     amret::checkRing [dict get $p ring] [dict get $p clearance]
-    foreach key {tie flip} {
+    foreach key {tie flip shorted} {
         amret::require [expr {[dict get $p $key] in {0 1}}] "$key must be 0 or 1, not '[dict get $p $key]'"
     }
     set at [dict get $p at]
@@ -66,8 +66,13 @@ proc amret::row_check {parameters} {
             amret::require [dict exists [dict get $p $key] $label] "unit $label has no net in $key"
             amret::netName [dict get $p $key $label] "$key net of $label"
         }
-        amret::require [expr {[dict get $p drains $label] ne $source}] \
-            "unit $label has its drain on the source net $source"
+        if {[dict get $p shorted]} {
+            amret::require [expr {[dict get $p drains $label] eq $source}] \
+                "unit $label of a shorted row has its drain on [dict get $p drains $label], not on the source net $source"
+        } else {
+            amret::require [expr {[dict get $p drains $label] ne $source}] \
+                "unit $label has its drain on the source net $source"
+        }
     }
     return $p
 }
@@ -117,7 +122,7 @@ proc amret::rowShapes {p} {
     set below {}
     foreach label $units {
         set net [dict get $drains $label]
-        if {$net ni $below} {
+        if {$net ni $below && $net ne $source} {
             lappend below $net
         }
     }
@@ -509,4 +514,71 @@ proc amret::mirror_draw {parameters} {
 
 proc amret::mirror_extent {parameters} {
     return [amret::row_extent [amret::mirrorRow [amret::mirror_check $parameters]]]
+}
+
+# MOS capacitor row
+#
+# Each unit is two fingers whose gate is the capacitor's net and whose
+# source and drain sit on the rail with the body.  An nfet row needs its
+# net above the threshold to give its full capacitance.
+
+proc amret::moscap_defaults {} {
+    return {type nfet_01v8 w 4 l 4 units {C 1} rail "" flip 0 at {0 0} ring 0.41 clearance 0.30}
+}
+
+proc amret::moscap_check {parameters} {
+    set p [amret::parameters moscap $parameters]
+    set units [dict get $p units]
+    amret::require [expr {[llength $units] >= 2 && [llength $units] % 2 == 0}] \
+        "moscap units must name each net with its count of units, not '$units'"
+    set type [dict get $p type]
+    amret::require [expr {$type in {nfet_01v8 pfet_01v8}}] \
+        "unknown device '$type', expected nfet_01v8 or pfet_01v8"
+    set rail [dict get $p rail]
+    if {$rail eq ""} {
+        set rail [dict get {nfet_01v8 VSS pfet_01v8 VDD} $type]
+    }
+    set nets {}
+    foreach {net count} $units {
+        amret::netName $net "moscap net"
+        amret::require [expr {$net ni $nets}] "moscap net $net is given twice"
+        amret::require [expr {$net ne $rail}] "moscap net $net is the rail, which would short the capacitor"
+        lappend nets $net
+        amret::require [expr {[string is integer -strict $count] && $count >= 1}] \
+            "the units of $net must be a whole number of 1 or more, not '$count'"
+    }
+    amret::row_check [amret::moscapRow $p]
+    return $p
+}
+
+proc amret::moscapRow {p} {
+    set type [dict get $p type]
+    set rail [dict get $p rail]
+    if {$rail eq ""} {
+        set rail [dict get {nfet_01v8 VSS pfet_01v8 VDD} $type]
+    }
+    set row [dict filter $p key type w l flip at ring clearance]
+    dict set row source $rail
+    dict set row shorted 1
+    set labels {}
+    set gates {}
+    set drains {}
+    dict for {net count} [dict get $p units] {
+        lappend labels {*}[lrepeat $count $net]
+        lappend gates $net $net
+        lappend drains $net $rail
+    }
+    dict set row units $labels
+    dict set row gates $gates
+    dict set row drains $drains
+    return $row
+}
+
+proc amret::moscap_draw {parameters} {
+    set p [amret::moscap_check $parameters]
+    return [amret::row_draw [amret::moscapRow $p]]
+}
+
+proc amret::moscap_extent {parameters} {
+    return [amret::row_extent [amret::moscapRow [amret::moscap_check $parameters]]]
 }
