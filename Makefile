@@ -40,7 +40,8 @@ test: all
 # Each run's output goes to a file first, because a pipe would hide a
 # failed run from make.
 STUDIES = s5_pump:all input_network:all network_orders:all network_levers:all network_phases:all network_s7:all network_buffer:all \
-	network_breakdown:tt network_breakdown:ff network_one_edge:ff network_check:tt network_step:tt
+	network_breakdown:tt network_breakdown:ff network_one_edge:ff network_check:tt network_step:tt \
+	network_ideal:all network_clocked:all network_clocked_loose:ff
 studies: all
 	@mkdir -p build/studies
 	@for study in $(STUDIES); do \

@@ -44,7 +44,7 @@ foreach phase phi1s phi1e phi1 phi2e phi2
   end
 end
 
-* Gaps, signed, so that an overlap reads negative
+* Every gap and the smallest, signed, so that an overlap reads negative
 *
 * A phi1 phase falls before a phi2 phase rises in the second half of the
 * period, and a phi2 phase falls before a phi1 phase rises in the first.
@@ -54,6 +54,10 @@ if found_phi1s * found_phi1e * found_phi1 * found_phi2e * found_phi2 gt 0
     foreach second phi2e phi2
       let after = rise_$second - fall_$first
       let before = rise_$first - fall_$second
+      let after_ns = after * 1e9
+      let before_ns = before * 1e9
+      echo "gap_{$first}_{$second}_ns = $&after_ns"
+      echo "gap_{$second}_{$first}_ns = $&before_ns"
       if after < gap
         let gap = after
       end

@@ -815,7 +815,7 @@ After the capacitor array, the pairs, mirrors and gain core, and the phase order
      - In ngspice-45 at tt, on one thread and at reltol 1e-6, the extracted gain core, capacitor array and gates of one input network take 1.75 s of CPU per clock period with the KLU solver (3.3 s with Sparse). A chain of 56 sky130_fd_sc_hd__dlygate4sd3_1, about the 14 ns of gaps and leads that ff needs, takes 155 s per period by itself (4 s at reltol 1e-3) and 200 s per period beside the analog part, so every bench would run about 100 times slower. Sixteen clkinv_1 take 0.36 s per period, and six clkinv_1 stages driving 60 fF give 2.1 ns at ff for 0.53 s per period.
      - Serious
      - Each delay is one stage that drives a MOS capacitor drawn by the project, and the generator has as few cells and internal edges as its ten outputs allow. Every cell edge forces small time steps on the whole netlist, and RC mock-ups beside the analog part ran 3 times slower per period with 16 cells and 7 times with 30 at reltol 1e-6. The input-network buffer with the generator may take at most 3 times the CPU per period of the same buffer with ideal edges (AMRET architecture, section Clock generator).
-     - The buffer with ideal edges, benches/network_buffer.sp (see Buffer readout). Not built yet: amret_clockgen and its bench, which gives the CPU per period of that buffer with and without the generator (step 4), with the pending row library:clockgen.
+     - amret_clockgen (30 cells, four delay stages) and benches/network_clocked.sp against benches/network_ideal.sp (see Clock generator below). The buffer with the generator takes 10.4 times the CPU per period of the buffer with ideal edges at tt, which misses the 3 times of this fix.
    * - Q2
      - At 3 s of CPU per period for the extracted op-amp, the planned short forms of CMRR and PSRR (540 periods at each of five corners), the 1,000-period noise form, 45 offset runs of 44 periods and the fixed-common-mode gain at 8 G periods per level add up to about 11,000 periods. That is about 550 CPU minutes, where 60 minutes on 2 cores give 120.
      - Serious
@@ -845,7 +845,7 @@ After the capacitor array, the pairs, mirrors and gain core, and the phase order
      - The first count of the sign-off came to 3,325 periods (166 CPU minutes at 3 s per period), and it left out the real length of the fault runs, start-up, the settled state, settling and swing. The network decks record that reltol 1e-5 moves the change between levels by 0.004 fC (about 3 uV), which is more than 5 % of the gain row's margin at ff (about 1 uV, where the change is 34.4 uV against the 60 uV limit) and of the offset margin, so the plan's own rule keeps the offset and gain benches at 1e-6.
      - Serious
      - Every run is counted, about 3,560 periods or 180 CPU minutes at 3 s per period. The gain bench takes both levels in one run per corner, start-up is folded into the offset run, and the fixed-common-mode gain uses G = 10 (see P17). reltol is chosen for each bench at its least-margin corner, and "c" against "rc" for the op-amp's own wiring is measured as a lever. Starting values are computed in the same run, because ngspice only warns when an .ic names a missing node. The CPU per period with the generator is measured at reltol 1e-6 when the generator is built, and the plan states by how much the table misses 60 minutes on 2 cores. AMRET architecture, section Budgets, now plans 3.6 s per period, which gives about 210 CPU minutes.
-     - Not built yet: the CPU per period with amret_clockgen (step 4) and the CPU table (step 7).
+     - The CPU per period with amret_clockgen at reltol 1e-6 and 1e-5 (see Clock generator below). Not built yet: the CPU table (step 7).
    * - Q8
      - At tt, 1.62 V, -40 C the gate's 366 kOhm lets a and c follow the input by only 23 % per period, and a two-state charge model puts the buffer's -3 dB point near 71 kHz, under the 100 kHz row. A gate that lifted CMRR past 70 dB while staying near 300 kOhm would pass a crossing set without bandwidth.
      - Moderate
@@ -860,14 +860,46 @@ After the capacitor array, the pairs, mirrors and gain core, and the phase order
      - One clkinv_1 driving 400 fF draws about 1.5 uA at 2 MHz and gives 1.1 to 1.6 ns at ff, so the 14 ns of gaps and leads need 3.5 to 5 pF and 15 to 20 uA, against the 3 uA that the plan gave the generator. The delays also grow 2.5 to 4 times from ff to ss.
      - Minor
      - The current budget gives the generator 20 uA (85 uA in all, against the 120 uA row), the input network is run with the generator's edges at every corner, and the capacitors are recorded as a departure from a clock built from standard cells alone (AMRET architecture, section Clock generator).
-     - Not built yet: amret_clockgen and its bench at every corner (step 4), with the pending row library:clockgen.
+     - benches/clockgen.sp at every corner after extraction, which reads 10.3 to 12.9 uA with the switch gates as load, and the network with the generator's edges at every corner (see Clock generator below).
    * - Q11
      - The layout check fits one grid to every MIM unit in a cell. A cap_mim_m3_1 used as a delay in the generator's row would fall off the grid of the op-amp's array, and its plates are on two nets.
      - Minor
      - The delays use MOS capacitors drawn with amret::row inside a guard ring.
-     - make check-layout, which reads the primitive cells now. Not built yet: make check-layout on amret_clockgen (step 4).
+     - make check-layout, which reads amret_clockgen with rows 1 and finds its capacitor row in its ring, with a shorted dummy at each end.
    * - Q12
      - On the schematic feasibility model, the fit of a sine, a cosine and a constant over periods 40 to 540 reads 79.15 / 78.39 dB at tt / ss, and the same run fitted over one whole signal period reads 80.25 / 76.59 dB. Over a quarter of the signal period the three functions are nearly collinear, and the constant takes up part of the sine. A design at 70.5 dB by the quarter-period form could be at 68.7 dB.
      - Moderate
      - Three short runs (no vcm, the sine started at 0 degrees and at 90 degrees) are fitted over settled period means against vcm and its slope. They read 79.52 / 76.02 dB, 0.7 and 0.6 dB under the whole-period form, in a fifth of the periods. The whole-period form is compared at every corner (AMRET architecture, section Benches and figures).
-     - Not built yet: the CMRR bench with its three short runs and its comparison with the whole-period form (step 7), under the pending rows amret:spec:\*.
+     - Not built yet: the CMRR bench with its three short runs and its comparison with the whole-period form (step 7), under the pending row amret:spec:cmrr.
+
+Clock generator
+---------------
+
+amret_clockgen (doc/clockgen.rst) departs from a clock built from standard cells alone. Each of its four delays is one clkinv_1 driving a MOS capacitor that the project draws with amret::moscap inside a p+ guard ring, because chains of delay cells would make every bench of the op-amp about 100 times slower (row Q1), and a MIM unit outside the array would break the layout check's grid (row Q11). The standard cells are instantiated from the PDK, and the kit's tap cells sit at most 14 um apart.
+
+The generator as built also departs from the plan in these ways:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 45 33
+
+   * - Departure
+     - Reason
+     - Run that shows it
+   * - 30 cells, where the plan asked for as few as the ten outputs allow.
+     - A first form with 21 cells, one sharpening inverter after each delay node and the gated phases from and2b_1 and or2b_1 pairs, left edges of about 1.7 ns at ss, and read 155 to 160 ps of complement skew at ss after extraction. Two sharpening stages on each tap, and a clkbuf pair one inv_2 apart for every phase, bring the worst skew to 77 ps.
+     - `signoff sim signoff/amret.toml clockgen` on each form, 2026-12-24.
+   * - Gaps of 6.5 ns (ff) to 15.1 ns (ss) between the families, where the phase-order study used 2 ns.
+     - Each family rises with its last tap, so that phi1s and phi1e rise with phi1 and phi2e with phi2, and the whole chain of the other family lies in the gap. Rising early instead would leave a gap of a few hundred ps.
+     - The clockgen bench, and the network with the generator's edges (below).
+   * - Leads of 2.9 to 7.5 ns between phi1s, phi1e and phi1, where the study used 2.5 ns.
+     - The delays are sized at ff as planned, and the extracted wiring and the sharpening stages add about 0.4 ns to each.
+     - The clockgen bench.
+   * - Capacitance only in its extraction.
+     - Resistance made the bench four times slower on the 21-cell form and moved the skews by 5 ps or less.
+     - `signoff sim signoff/amret.toml clockgen` with "rc" and with "c", 2026-12-24, on the 21-cell form only.
+   * - 10.4 times the CPU per period of the ideal edges at tt, where the plan allows 3.
+     - The extracted generator has about 170 transistors and forces about 5,000 time points per period, and it adds about 12.5 s per period to a network copy that takes 1.3 s. This is a miss, and the sign-off table of step 7 must be planned again from it (doc/clockgen.rst, CPU time).
+     - network_clocked against network_ideal at tt, each run alone, 2026-12-24.
+
+CPU_REVIEW

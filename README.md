@@ -2,7 +2,7 @@
 
 AMRET, the Analog Matched Replica-Element Toolkit, is a Tcl library of Magic layout generators for matched analog primitives on SKY130 (sky130A), and the switched-capacitor CDS precision op-amp that is built from them. Every primitive size that the op-amp uses is also built as a cell of its own, with a hand-written SPICE netlist, and signed off on its own.
 
-The generators run inside Magic as the Tcl package `amret` in lib/amret. The transmission gate, the guard rings, the common-centroid capacitor array, the matched pairs and mirrors, and the amplifier stages with their bias are built now. The clock generator and the op-amp follow, and signoff/pending lists every part of the specification that is still open.
+The generators run inside Magic as the Tcl package `amret` in lib/amret. The transmission gate, the guard rings, the common-centroid capacitor array, the matched pairs and mirrors, the amplifier stages with their bias and the non-overlapping clock generator are built now. The op-amp follows, and signoff/pending lists every part of the specification that is still open.
 
 ## Setting up
 
@@ -87,6 +87,29 @@ amret::mirror_draw {type pfet_01v8 w 2 l 3 reference pbias ratios {pbias 1 vu1 4
 
 A finger under the kit minimum, an unknown pattern, unequal units of A and B, a pair pattern whose A and B centroids differ (AABB and ABAB are refused, ABBA and ABBAABBA are legal), a ratio that is not a whole number, and two nets with odd units, which the row cannot centre, are refused. The draw procedures return the ring's box and the tracks, for wiring at the level above. doc/gain_core.rst gives every parameter.
 
+### amret::moscap
+
+A row of MOS capacitor units drawn with amret::row. Each unit is two fingers whose gate is the capacitor's net and whose source and drain sit on the rail (VSS for nfet_01v8, VDD for pfet_01v8) with the body, and each end of the row has a shorted dummy finger. The units of each net are given as a count.
+
+```
+amret::moscap_draw {w 4 l 5 units {x1 2 x2 3 y1 2 y2 3}}
+```
+
+A net given twice, a net on the rail, a count that is not a whole number of 1 or more and an unknown device are refused. The row's gate tracks are above it and its source track below, tied to the ring at both ends.
+
+### amret::cellrow
+
+A row of kit standard cells (sky130_fd_sc_hd), instantiated from the PDK and never copied, with a sky130_fd_sc_hd__tapvpwrvgnd_1 at each end and wherever a cell would end more than 14 um from the last tap. Each cell is given as a name, a type and its pins with their nets. Every signal pin gets one contact on its local interconnect, read from the kit's LEF, and a metal2 drop straight up to a metal1 track in a channel above the row. Nets whose spans do not meet share a track, and `reach` extends a net's track to a given x, for a strap from above.
+
+```
+amret::cellrow_draw {cells {
+    {i1 sky130_fd_sc_hd__clkinv_1 {A in Y mid}}
+    {i2 sky130_fd_sc_hd__clkinv_1 {A mid Y out}}
+}}
+```
+
+An unknown cell, a cell of another library, a pin without a net or given twice, a garbled LEF and a reach for a net that no pin carries are refused. The drops must be 0.40 um apart, and the placement takes pins from the left, so a few dense cells (nor3_1 among them) are refused although a placement exists (a listed miss, see tests/misses.txt). Cells whose pin lies only beside the power rail (and3, or3 and similar) cannot be contacted.
+
 ## Cells
 
 | Cell | Contents |
@@ -104,14 +127,15 @@ A finger under the kit minimum, an unknown pattern, unequal units of A and B, a 
 | amret_mirror_p | the PMOS load mirror, reference and outputs at 1:4:4:6, fingers of 2/3 um |
 | amret_row_a2 | A2's input device, 6 fingers of 6/2 um |
 | amret_gain_core | A1, A2 and A3 with their bias, ports vi1, vu1, vref, vi2, out, IBIAS, VDD and VSS |
+| amret_clockgen | the non-overlapping clock generator, 30 sky130_fd_sc_hd cells and four MOS delay capacitors, ports CLK, phi1s, phi1sb, phi1e, phi1eb, phi1, phi1b, phi2e, phi2eb, phi2, phi2b, VDD and VSS |
 
 Each cell has a build script in layout/ and a netlist in cells/. The build stops when Magic's DRC finds an error. Ports are labelled in the top cell, on metal1 in the gate and ring cells, on metal3 in the arrays and on metal2 in the rows and the gain core.
 
 ## Sign-off
 
-signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The capacitor array's ratio bench is in signoff/capcc_benches.toml, and the gain core's bench (gains, VREF, branch currents, and the sigma of Vio/A1 over 40 samples) in signoff/gain_core_benches.toml. Stretch rows are measured and printed and gate nothing.
+signoff/amret.toml lists the cells and includes signoff/amret.limits.toml, an unchanged copy of the locked specification. The gate's injection and on-resistance benches are stretch rows in signoff/tgate_benches.toml, measured after extraction at every corner. The capacitor array's ratio bench is in signoff/capcc_benches.toml, the gain core's bench (gains, VREF, branch currents, and the sigma of Vio/A1 over 40 samples) in signoff/gain_core_benches.toml, and the clock generator's bench in signoff/clockgen_benches.toml. The generator's gap and its five complement skews are rows of the project's own configuration and gate CI. Stretch rows are measured and printed and gate nothing.
 
-Studies that gate nothing run outside CI from signoff/studies.toml, which includes signoff/amret.toml, the benches of the second review of the plan (signoff/review_benches.toml) and the input network on the real stages (signoff/network_benches.toml, with the shared network in benches/network.inc). `make studies` runs each of them and keeps what it prints in build/studies. A whole run takes about 90 minutes on 8 cores, a third of it in the breakdown at tt and ff. The figures are in the design review (doc/design_review.rst, Input network on the real stages). You can run one study with `signoff sim signoff/studies.toml network_orders`.
+Studies that gate nothing run outside CI from signoff/studies.toml, which includes signoff/amret.toml, the benches of the second review of the plan (signoff/review_benches.toml) and the input network on the real stages (signoff/network_benches.toml, with the shared network in benches/network.inc). `make studies` runs each of them and keeps what it prints in build/studies. A whole run takes about 110 minutes on 8 cores, a quarter of it in the breakdown at tt and ff and a fifth in the network driven by the clock generator. The figures are in the design review (doc/design_review.rst, Input network on the real stages) and in doc/clockgen.rst. You can run one study with `signoff sim signoff/studies.toml network_orders`.
 
 | Document | Contents |
 |---|---|
@@ -120,6 +144,7 @@ Studies that gate nothing run outside CI from signoff/studies.toml, which includ
 | doc/capcc.rst | the capacitor array, its placement, its wiring and its extracted figures |
 | doc/gain_core.rst | the rows, pairs and mirrors, the gain stages and their bias, and their extracted figures |
 | doc/layout_check.rst | the layout check, what it reads and what it reports |
+| doc/clockgen.rst | the clock generator, its layout, its bench and its figures with the input network |
 | doc/design_review.rst | the project's review table of the architecture, and the changes to the plan |
 
 ## Tests
