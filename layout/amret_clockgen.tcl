@@ -12,6 +12,11 @@ proc strap {x upper lower} {
 
 build amret_clockgen {
     set kit sky130_fd_sc_hd__
+
+    # Cells in row order, the phi1 half mirrored about the latch
+    #
+    # Each private inv_2 sits beside the buffer that it drives, because a
+    # longer wire on that net alone shows up as complement skew.
     set cells [list \
         [list o6 ${kit}clkbuf_1 {A x2t X phi1b}] \
         [list o5 ${kit}clkbuf_2 {A x2s X phi1}] \
