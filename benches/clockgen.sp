@@ -1,8 +1,8 @@
 * Clock generator edges and supply current
 
 * Each output drives the gates of the switches that it drives in the
-* op-amp, with both sides of every switch at mid-supply.  Wiring between
-* the generator and the switches is not included.
+* op-amp, with both sides of every switch at mid-supply, and 20 fF that
+* stands for about 100 to 150 um of route until the op-amp is drawn.
 Vsupply vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 Vclk clk 0 pulse(0 {vdd} 10n 0.5n 0.5n 249.5n 500n)
@@ -14,12 +14,22 @@ xs4 mid mid phi2e phi2eb vdd 0 amret_tgate_a
 xs5 mid mid phi1e phi1eb vdd 0 amret_tgate_s
 xs6 mid mid phi1 phi1b vdd 0 amret_tgate_a
 xs7 mid mid phi2 phi2b vdd 0 amret_tgate_n
+Cwire_phi1s phi1s 0 20f
+Cwire_phi1sb phi1sb 0 20f
+Cwire_phi1e phi1e 0 20f
+Cwire_phi1eb phi1eb 0 20f
+Cwire_phi1 phi1 0 20f
+Cwire_phi1b phi1b 0 20f
+Cwire_phi2e phi2e 0 20f
+Cwire_phi2eb phi2eb 0 20f
+Cwire_phi2 phi2 0 20f
+Cwire_phi2b phi2b 0 20f
 
 .options klu reltol=1e-4
 
 .control
 echo "clockgen: three clock periods, edges read in the third"
-tran 0.1n 1.51u
+tran 5n 1.51u
 rusage time
 
 * Find every edge in the period that starts when CLK rises at 1010 ns

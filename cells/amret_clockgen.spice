@@ -17,17 +17,17 @@ Xa1 x1 VSS VSS VDD VDD x1a sky130_fd_sc_hd__clkinv_1
 Xt1 x1a VSS VSS VDD VDD x1t sky130_fd_sc_hd__clkinv_2
 Xa2 x2 VSS VSS VDD VDD x2a sky130_fd_sc_hd__clkinv_1
 Xt2 x2a VSS VSS VDD VDD x2t sky130_fd_sc_hd__clkinv_4
-Xs2 x2t VSS VSS VDD VDD x2s sky130_fd_sc_hd__inv_2
+Xs2 x2t VSS VSS VDD VDD x2s sky130_fd_sc_hd__inv_4
 Xa3 y2 VSS VSS VDD VDD y2a sky130_fd_sc_hd__clkinv_1
 Xt3 y2a VSS VSS VDD VDD y2t sky130_fd_sc_hd__clkinv_4
-Xs3 y2t VSS VSS VDD VDD y2s sky130_fd_sc_hd__inv_2
+Xs3 y2t VSS VSS VDD VDD y2s sky130_fd_sc_hd__inv_4
 * gated phases, which rise with phi1 or phi2 and fall on their own tap
 Xg1 n1b x2t VSS VSS VDD VDD g1b sky130_fd_sc_hd__or2_1
-Xh1 g1b VSS VSS VDD VDD g1 sky130_fd_sc_hd__inv_2
+Xh1 g1b VSS VSS VDD VDD g1 sky130_fd_sc_hd__inv_4
 Xg2 x2t x1t VSS VSS VDD VDD g2b sky130_fd_sc_hd__nand2b_1
-Xh2 g2b VSS VSS VDD VDD g2 sky130_fd_sc_hd__inv_2
+Xh2 g2b VSS VSS VDD VDD g2 sky130_fd_sc_hd__inv_4
 Xg3 n2 y2t VSS VSS VDD VDD g3b sky130_fd_sc_hd__nand2_1
-Xh3 g3b VSS VSS VDD VDD g3 sky130_fd_sc_hd__inv_2
+Xh3 g3b VSS VSS VDD VDD g3 sky130_fd_sc_hd__inv_4
 * output buffers
 *
 * Each phase and its complement are clkbuf cells fed from two nodes one
@@ -35,14 +35,14 @@ Xh3 g3b VSS VSS VDD VDD g3 sky130_fd_sc_hd__inv_2
 * within one light stage of each other.  The buffer behind that inv_2
 * is a clkbuf_2, which wins back most of its delay.
 Xo1 g1 VSS VSS VDD VDD phi1s sky130_fd_sc_hd__clkbuf_2
-Xo2 g1b VSS VSS VDD VDD phi1sb sky130_fd_sc_hd__clkbuf_1
+Xo2 g1b VSS VSS VDD VDD phi1sb sky130_fd_sc_hd__clkbuf_2
 Xo3 g2 VSS VSS VDD VDD phi1e sky130_fd_sc_hd__clkbuf_2
-Xo4 g2b VSS VSS VDD VDD phi1eb sky130_fd_sc_hd__clkbuf_1
+Xo4 g2b VSS VSS VDD VDD phi1eb sky130_fd_sc_hd__clkbuf_2
 Xo5 x2s VSS VSS VDD VDD phi1 sky130_fd_sc_hd__clkbuf_2
-Xo6 x2t VSS VSS VDD VDD phi1b sky130_fd_sc_hd__clkbuf_1
+Xo6 x2t VSS VSS VDD VDD phi1b sky130_fd_sc_hd__clkbuf_2
 Xo7 g3 VSS VSS VDD VDD phi2e sky130_fd_sc_hd__clkbuf_2
-Xo8 g3b VSS VSS VDD VDD phi2eb sky130_fd_sc_hd__clkbuf_1
-Xo9 y2t VSS VSS VDD VDD phi2 sky130_fd_sc_hd__clkbuf_1
+Xo8 g3b VSS VSS VDD VDD phi2eb sky130_fd_sc_hd__clkbuf_2
+Xo9 y2t VSS VSS VDD VDD phi2 sky130_fd_sc_hd__clkbuf_2
 Xo10 y2s VSS VSS VDD VDD phi2b sky130_fd_sc_hd__clkbuf_2
 * delay capacitors, two fingers for each unit: x1 2, x2 3, y1 2, y2 3 units
 XC1 VSS x1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=5

@@ -18,16 +18,16 @@ build amret_clockgen {
     # Each private inv_2 sits beside the buffer that it drives, because a
     # longer wire on that net alone shows up as complement skew.
     set cells [list \
-        [list o6 ${kit}clkbuf_1 {A x2t X phi1b}] \
+        [list o6 ${kit}clkbuf_2 {A x2t X phi1b}] \
         [list o5 ${kit}clkbuf_2 {A x2s X phi1}] \
-        [list s2 ${kit}inv_2 {A x2t Y x2s}] \
-        [list o4 ${kit}clkbuf_1 {A g2b X phi1eb}] \
+        [list s2 ${kit}inv_4 {A x2t Y x2s}] \
+        [list o4 ${kit}clkbuf_2 {A g2b X phi1eb}] \
         [list o3 ${kit}clkbuf_2 {A g2 X phi1e}] \
-        [list h2 ${kit}inv_2 {A g2b Y g2}] \
+        [list h2 ${kit}inv_4 {A g2b Y g2}] \
         [list g2 ${kit}nand2b_1 {A_N x2t B x1t Y g2b}] \
-        [list o2 ${kit}clkbuf_1 {A g1b X phi1sb}] \
+        [list o2 ${kit}clkbuf_2 {A g1b X phi1sb}] \
         [list o1 ${kit}clkbuf_2 {A g1 X phi1s}] \
-        [list h1 ${kit}inv_2 {A g1b Y g1}] \
+        [list h1 ${kit}inv_4 {A g1b Y g1}] \
         [list g1 ${kit}or2_1 {A n1b B x2t X g1b}] \
         [list t2 ${kit}clkinv_4 {A x2a Y x2t}] \
         [list a2 ${kit}clkinv_1 {A x2 Y x2a}] \
@@ -42,12 +42,12 @@ build amret_clockgen {
         [list a3 ${kit}clkinv_1 {A y2 Y y2a}] \
         [list t3 ${kit}clkinv_4 {A y2a Y y2t}] \
         [list g3 ${kit}nand2_1 {A n2 B y2t Y g3b}] \
-        [list h3 ${kit}inv_2 {A g3b Y g3}] \
+        [list h3 ${kit}inv_4 {A g3b Y g3}] \
         [list o7 ${kit}clkbuf_2 {A g3 X phi2e}] \
-        [list o8 ${kit}clkbuf_1 {A g3b X phi2eb}] \
-        [list s3 ${kit}inv_2 {A y2t Y y2s}] \
+        [list o8 ${kit}clkbuf_2 {A g3b X phi2eb}] \
+        [list s3 ${kit}inv_4 {A y2t Y y2s}] \
         [list o10 ${kit}clkbuf_2 {A y2s X phi2b}] \
-        [list o9 ${kit}clkbuf_1 {A y2t X phi2}]]
+        [list o9 ${kit}clkbuf_2 {A y2t X phi2}]]
     set capacitors {x1 2 x2 3 y1 2 y2 3}
     set capacitorWidth 4
     set capacitorLength 5
