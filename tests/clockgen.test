@@ -121,6 +121,10 @@ test clockgen-leads {leads between the falling edges match the hand values} -bod
         [offFigures [benchLog clockgen_phi2_side] {lead_phi1s_ns 2.4 lead_phi1e_ns 2.6 lead_phi2e_ns 6.0}]
 } -result {{} {}}
 
+test clockgen-leads-swapped {outputs wired to each other's ports read negative leads} -body {
+    offFigures [benchLog clockgen_swapped] {lead_phi1s_ns -2.5 lead_phi1e_ns 5.2 lead_phi2e_ns -5.5}
+} -result {}
+
 test clockgen-spreads {spreads take the earliest and latest rise in either order} -body {
     list [offFigures [benchLog clockgen_phi1_side] {spread_phi1_ps 1500 spread_phi2_ps 810}] \
         [offFigures [benchLog clockgen_phi2_side] {spread_phi1_ps 2600 spread_phi2_ps 800}]

@@ -119,7 +119,7 @@ proc runCurrents {} {
     append text ".include [file join $kitCells spice sky130_fd_sc_hd.spice]\n"
     append text "Vdd vdd 0 $supply\nVin in 0 $supply\nVout out 0 $supply\n"
     append text "xinv in 0 0 vdd vdd out sky130_fd_sc_hd__clkinv_1\n"
-    append text "xcap 0 gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=5\nVgate gate 0 $supply\n"
+    append text "xcap 0 gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=5\nVgate gate 0 pwl(0 0 1u $supply)\n"
     append text {
 .control
 op
@@ -142,6 +142,13 @@ echo "down_full = $down_full"
 echo "down_half = $down_half"
 echo "up_full = $up_full"
 echo "up_half = $up_half"
+tran 1n 1u
+meas tran charge_low integ i(vgate) from=0 to=0.5u
+meas tran charge_high integ i(vgate) from=0.5u to=1u
+let lower = abs(charge_low) / 0.9
+let upper = abs(charge_high) / 0.9
+echo "rising_f = $&lower"
+echo "falling_f = $&upper"
 showmod m.xcap.msky130_fd_pr__nfet_01v8 : toxe epsrox
 .endc
 .end
@@ -172,16 +179,27 @@ set generator [runGenerator]
 set currents [runCurrents]
 set libertyText [readFile $liberty]
 
-# Capacitance of one delay node: four 4 um / 5 um fingers in inversion and two inverter inputs
+# Capacitance of one delay node: its fingers and two inverter inputs
+#
+# A finger's capacitance is its gate charge over the half swing, read on
+# a slow ramp, because an nfet capacitor holds far less below its
+# threshold (0 to 0.9 V, a rising node) than above it (1.8 to 0.9 V).
 set cox [expr {[modelValue $currents epsrox] * 8.8541878e-12 / [modelValue $currents toxe]}]
+set oxide [expr {$cox * 4e-6 * 5e-6}]
+set rising [readFigure $currents rising_f]
+set falling [readFigure $currents falling_f]
+foreach value [list $rising $falling] {
+    if {$value < 0.3 * $oxide || $value > 1.5 * $oxide} {
+        error "a finger reads $value F against $oxide F of oxide"
+    }
+}
 set inputs [expr {2 * 0.0023e-12}]
-set x1Capacitance [expr {4 * $cox * 4e-6 * 5e-6 + $inputs}]
-set y2Capacitance [expr {6 * $cox * 4e-6 * 5e-6 + $inputs}]
-set fall [stageDelay $x1Capacitance [readFigure $currents down_full] [readFigure $currents down_half]]
-set rise [stageDelay $y2Capacitance [readFigure $currents up_full] [readFigure $currents up_half]]
-set y1Fall [stageDelay [expr {4 * $cox * 4e-6 * 5e-6 + $inputs}] [readFigure $currents down_full] [readFigure $currents down_half]]
+set fall [stageDelay [expr {4 * $falling + $inputs}] [readFigure $currents down_full] [readFigure $currents down_half]]
+set rise [stageDelay [expr {6 * $rising + $inputs}] [readFigure $currents up_full] [readFigure $currents up_half]]
+set y1Fall [stageDelay [expr {4 * $falling + $inputs}] [readFigure $currents down_full] [readFigure $currents down_half]]
+puts "finger of 4 um x 5 um: [format %.1f [expr {$rising * 1e15}]] fF rising, [format %.1f [expr {$falling * 1e15}]] fF falling, [format %.1f [expr {$oxide * 1e15}]] fF of oxide"
 
-test clockgen-hand-stage {the x1 stage falls within 30 % of C (VDD/2) over the mean on-current of clkinv_1} {
+test clockgen-hand-stage {the x1 stage falls within 30 % of its charge over the mean on-current of clkinv_1} {
     set simulated [readFigure $generator stage_ns]
     puts "x1 stage: simulated $simulated ns, hand $fall ns"
     withinTolerance $simulated $fall $tolerance
@@ -189,10 +207,11 @@ test clockgen-hand-stage {the x1 stage falls within 30 % of C (VDD/2) over the m
 
 # Gap from the fall of phi1 to the rise of phi2e
 #
-# After x2t rises, phi1 falls through inv_2 and clkbuf_2, and phi2e rises
-# through nor2b_2, the y1 and y2 stages, clkinv_1, clkinv_4, nand2_1, inv_2
+# After x2t rises, phi1 falls through inv_4 and clkbuf_2, and phi2e rises
+# through nor2b_2, the y1 and y2 stages, clkinv_1, clkinv_4, nand2_1, inv_4
 # and clkbuf_2.  The first clkinv_1 sees the slow y2 ramp, so it takes the
-# table's largest slew.
+# table's largest slew.  The hand delay of the y2 stage takes a step at its
+# input, while y1 ramps over several ns, so the hand gap reads low.
 set load 0.005
 set later [expr {$y1Fall + $rise}]
 foreach {cell output related kind slew} {
@@ -200,13 +219,13 @@ foreach {cell output related kind slew} {
     clkinv_1 Y A cell_fall 1.5
     clkinv_4 Y A cell_rise 0.3
     nand2_1 Y B cell_fall 0.05
-    inv_2 Y A cell_rise 0.05
+    inv_4 Y A cell_rise 0.05
     clkbuf_2 X A cell_rise 0.05
 } {
     set later [expr {$later + [libertyDelay [libertyTable $libertyText $cell $output $related $kind] $slew $load]}]
 }
 set earlier 0.0
-foreach {cell output related kind} {inv_2 Y A cell_fall clkbuf_2 X A cell_fall} {
+foreach {cell output related kind} {inv_4 Y A cell_fall clkbuf_2 X A cell_fall} {
     set earlier [expr {$earlier + [libertyDelay [libertyTable $libertyText $cell $output $related $kind] 0.05 $load]}]
 }
 set gap [expr {$later - $earlier}]

@@ -477,6 +477,11 @@ test moscap-width-under {a finger of 0.415 um is refused} {
 test moscap-net-twice {a net given twice is refused, not counted once} {
     refused {amret::moscap_check {units {C 1 C 2}}} "*C*twice*"
 } refused
+test moscap-rail-other {a rail other than the ring's net, which the ring would short to the body, is refused} {
+    list [refused {amret::moscap_check {units {C 1} rail VDD}} "*must be VSS*"] \
+        [refused {amret::moscap_check {type pfet_01v8 units {C 1} rail VSS}} "*must be VDD*"] \
+        [dict get [amret::moscapRow [amret::moscap_check {units {C 1} rail VSS}]] source]
+} {refused refused VSS}
 test moscap-net-on-rail {a capacitor net on the rail, which shorts its plates, is refused} {
     list [refused {amret::moscap_check {units {VSS 2}}} "*VSS*"] \
         [refused {amret::moscap_check {units {C 1} rail C}} "*C*"]

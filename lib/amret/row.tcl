@@ -534,10 +534,15 @@ proc amret::moscap_check {parameters} {
     set type [dict get $p type]
     amret::require [expr {$type in {nfet_01v8 pfet_01v8}}] \
         "unknown device '$type', expected nfet_01v8 or pfet_01v8"
+    set ringNet [dict get {nfet_01v8 VSS pfet_01v8 VDD} $type]
     set rail [dict get $p rail]
     if {$rail eq ""} {
-        set rail [dict get {nfet_01v8 VSS pfet_01v8 VDD} $type]
+        set rail $ringNet
     }
+
+    # The row ties its source track to the ring, so another rail would be shorted to the body
+    amret::require [expr {$rail eq $ringNet}] \
+        "the rail of a $type capacitor must be $ringNet, which its ring ties, not $rail"
     set nets {}
     foreach {net count} $units {
         amret::netName $net "moscap net"
