@@ -815,7 +815,7 @@ After the capacitor array, the pairs, mirrors and gain core, and the phase order
      - In ngspice-45 at tt, on one thread and at reltol 1e-6, the extracted gain core, capacitor array and gates of one input network take 1.75 s of CPU per clock period with the KLU solver (3.3 s with Sparse). A chain of 56 sky130_fd_sc_hd__dlygate4sd3_1, about the 14 ns of gaps and leads that ff needs, takes 155 s per period by itself (4 s at reltol 1e-3) and 200 s per period beside the analog part, so every bench would run about 100 times slower. Sixteen clkinv_1 take 0.36 s per period, and six clkinv_1 stages driving 60 fF give 2.1 ns at ff for 0.53 s per period.
      - Serious
      - Each delay is one stage that drives a MOS capacitor drawn by the project, and the generator has as few cells and internal edges as its ten outputs allow. Every cell edge forces small time steps on the whole netlist, and RC mock-ups beside the analog part ran 3 times slower per period with 16 cells and 7 times with 30 at reltol 1e-6. The input-network buffer with the generator may take at most 3 times the CPU per period of the same buffer with ideal edges (AMRET architecture, section Clock generator).
-     - amret_clockgen (30 cells, four delay stages) and benches/network_clocked.sp against benches/network_ideal.sp (see Clock generator below). The buffer with the generator takes 10.4 times the CPU per period of the buffer with ideal edges at tt, which misses the 3 times of this fix.
+     - amret_clockgen (30 cells, four delay stages) and benches/network_clocked.sp against benches/network_ideal.sp (see Clock generator below). The buffer with the generator takes 7.3 to 10.4 times the CPU per period of the buffer with ideal edges at tt, which misses the 3 times of this fix.
    * - Q2
      - At 3 s of CPU per period for the extracted op-amp, the planned short forms of CMRR and PSRR (540 periods at each of five corners), the 1,000-period noise form, 45 offset runs of 44 periods and the fixed-common-mode gain at 8 G periods per level add up to about 11,000 periods. That is about 550 CPU minutes, where 60 minutes on 2 cores give 120.
      - Serious
@@ -860,7 +860,7 @@ After the capacitor array, the pairs, mirrors and gain core, and the phase order
      - One clkinv_1 driving 400 fF draws about 1.5 uA at 2 MHz and gives 1.1 to 1.6 ns at ff, so the 14 ns of gaps and leads need 3.5 to 5 pF and 15 to 20 uA, against the 3 uA that the plan gave the generator. The delays also grow 2.5 to 4 times from ff to ss.
      - Minor
      - The current budget gives the generator 20 uA (85 uA in all, against the 120 uA row), the input network is run with the generator's edges at every corner, and the capacitors are recorded as a departure from a clock built from standard cells alone (AMRET architecture, section Clock generator).
-     - benches/clockgen.sp at every corner after extraction, which reads 10.3 to 12.9 uA with the switch gates as load, and the network with the generator's edges at every corner (see Clock generator below).
+     - benches/clockgen.sp at every corner after extraction, which reads 11.2 to 14.0 uA with the switch gates and 20 fF of route as load, and the network with the generator's edges at every corner (see Clock generator below).
    * - Q11
      - The layout check fits one grid to every MIM unit in a cell. A cap_mim_m3_1 used as a delay in the generator's row would fall off the grid of the op-amp's array, and its plates are on two nets.
      - Minor
@@ -887,19 +887,66 @@ The generator as built also departs from the plan in these ways:
      - Reason
      - Run that shows it
    * - 30 cells, where the plan asked for as few as the ten outputs allow.
-     - A first form with 21 cells, one sharpening inverter after each delay node and the gated phases from and2b_1 and or2b_1 pairs, left edges of about 1.7 ns at ss, and read 155 to 160 ps of complement skew at ss after extraction. Two sharpening stages on each tap, and a clkbuf pair one inv_2 apart for every phase, bring the worst skew to 77 ps.
+     - A first form with 21 cells, one sharpening inverter after each delay node and the gated phases from and2b_1 and or2b_1 pairs, left edges of about 1.7 ns at ss, and read 155 to 160 ps of complement skew at ss after extraction. Two sharpening stages on each tap, and a pair of clkbuf_2 one inv_4 apart for every phase, bring the worst skew to 75 ps with 20 fF of route on each output.
      - `signoff sim signoff/amret.toml clockgen` on each form, 2026-12-24.
    * - Gaps of 6.5 ns (ff) to 15.1 ns (ss) between the families, where the phase-order study used 2 ns.
      - Each family rises with its last tap, so that phi1s and phi1e rise with phi1 and phi2e with phi2, and the whole chain of the other family lies in the gap. Rising early instead would leave a gap of a few hundred ps.
      - The clockgen bench, and the network with the generator's edges (below).
-   * - Leads of 2.9 to 7.5 ns between phi1s, phi1e and phi1, where the study used 2.5 ns.
-     - The delays are sized at ff as planned, and the extracted wiring and the sharpening stages add about 0.4 ns to each.
+   * - Leads of 2.9 to 7.6 ns between phi1s, phi1e and phi1, where the study used 2.5 ns.
+     - The delays are sized at ff as planned, where the extracted wiring and the sharpening stages add about 0.4 ns to each, and they grow 2.3 times to ss.
      - The clockgen bench.
    * - Capacitance only in its extraction.
      - Resistance made the bench four times slower on the 21-cell form and moved the skews by 5 ps or less.
      - `signoff sim signoff/amret.toml clockgen` with "rc" and with "c", 2026-12-24, on the 21-cell form only.
-   * - 10.4 times the CPU per period of the ideal edges at tt, where the plan allows 3.
-     - The extracted generator has about 170 transistors and forces about 5,000 time points per period, and it adds about 12.5 s per period to a network copy that takes 1.3 s. This is a miss, and the sign-off table of step 7 must be planned again from it (doc/clockgen.rst, CPU time).
-     - network_clocked against network_ideal at tt, each run alone, 2026-12-24.
+   * - 7.3 to 10.4 times the CPU per period of the ideal edges at tt, where the plan allows 3.
+     - The generator has 182 transistors in its cells and 22 capacitor fingers, and in the network deck it raises the time points about three times (row C2). Its earlier form added about 12.5 s per period to a network copy that takes 1.3 s. This is a miss, and the sign-off table of step 7 must be planned again from it (doc/clockgen.rst, CPU time).
+     - network_clocked against network_ideal at tt, run side by side, 2026-12-24.
 
-CPU_REVIEW
+The generator was then reviewed apart from its design. The review started from the requirements, the architecture and the generator as built (its netlist, layout script, bench, rows, hand test and the clocked network decks), and ran 63 ngspice decks of its own on the schematic and the extracted generator in a folder outside the project, dated 2026-12-24. It ran no signoff, no network with the generator and no mismatch. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - No row gated the order of the falls. Generators with phi1s and phi1e, phi1e and phi1, or phi2e and phi2 wired to each other's outputs passed every gate at tt, with leads of -3.9, -4.1 and -9.5 ns.
+     - Serious
+     - The leads from phi1s to phi1e and from phi1e to phi1 are rows of at least 2 ns, and the lead from phi2e to phi2 a row of at least 5 ns.
+     - signoff/clockgen_benches.toml, and clockgen-leads-swapped in tests/clockgen.test, a stand-in with two pairs of outputs swapped that reads -2.5, 5.2 and -5.5 ns.
+   * - C2
+     - The op-amp with the generator costs about 10 times the CPU of ideal edges (832.6 s against 80.3 s for 30 periods at tt), so the plan's 3,560 periods would take about 825 CPU minutes against 120. The bench's CPU row measured its own 0.1 ns output step, which forced 15,100 of its 15,317 time points, not the generator.
+     - Serious
+     - The bench's step is 5 ns, which moves no skew by more than 5 ps, and its CPU row now reads 2.9 to 3.9 s per period. The CPU ratio is a miss, and the sign-off table of step 7 must be planned again from it (doc/clockgen.rst, CPU time). Fewer cells and edges in the generator are the lever.
+     - network_clocked against network_ideal. Not built yet: the CPU table (step 7).
+   * - C3
+     - The lead from phi1s to phi1e moves the level change of the network. With ideal 1 ns edges at the generator's 4.33 ns lead, the change at tt is 23.3 uV against 1.4 uV at 2.5 ns, and with all of the generator's timing 23.9 uV. The real generator reads 12.4 uV.
+     - Moderate
+     - The network runs with the real generator at every corner (network_clocked) and holds the 60 uV limit with 16.4 uV at most, so no upper bound on the lead was set. The phase order is to be taken again with the generator's edges when the switches are chosen (step 6).
+     - network_clocked, five corners. Not built yet: the switch study with the generator's edges (step 6).
+   * - C4
+     - The skew rows passed only because the bench had no route on the outputs. With 20 fF on each output the earlier form read 103 to 121 ps at ss, and 227 to 254 ps at ss, 1.62 V, -40 C.
+     - Moderate
+     - Every output is a clkbuf_2 behind an inv_4, and the bench carries 20 fF on each output. The worst skew is 75 ps at sf with 20 fF, and 118 ps with 40 fF, so the op-amp's clock routes must stay under about 30 fF.
+     - The skew rows of signoff/clockgen_benches.toml. Not built yet: the skews at the switch pins of the extracted op-amp (step 9).
+   * - C5
+     - The hand gap agreed within 2 % only because it counted the rising y2 node at its full oxide capacitance (1.0 pF, where 0.60 pF holds from 0 V to 0.9 V), which cancelled another error.
+     - Minor
+     - The hand delays take the charge of a finger read on a slow ramp, rising or falling. The gap then reads 23 % low, because the hand delay takes a step at the y2 stage's input.
+     - clockgen-hand-gap in tests/clockgen_hand.test.
+   * - C6
+     - amret::moscap took a rail other than its ring's net (rail VDD for an nfet row) and shorted it to the body through the ring tie.
+     - Minor
+     - The rail must be the ring's net.
+     - moscap-rail-other in tests/generators.test.
+   * - C7
+     - doc/clockgen.rst miscounted the output buffers, gave the delay capacitors as 0.3 pF and 0.45 pF against 0.63 pF and 0.95 pF, pointed at a missing file and explained the leads at ss by wiring, which is the corner spread. The architecture's branch table still gives the generator under 3 uA and about 49 uA in all.
+     - Minor
+     - The page was corrected. The architecture is not the project's to edit, and its Budgets section already gives 20 uA.
+     - This page and doc/clockgen.rst.
+
+The review found the rest sound. At the crossings that it ran on the extracted generator (ss at 1.62 V and 1.8 V, -40 C, tt at 1.62 V, -40 C, ff at 1.62 V and 1.98 V, 125 C) the gap is 6.45 to 15.40 ns, the lead of phi2e 7.43 to 17.83 ns and the current 9.6 to 14.5 uA. From any forced state of the latch, the families overlap only in the first 50 ns. CLK edges of 50 ns and 200 ns and glitches of 3 to 14 ns give extra pulses within one family and never an overlap. The crowbar current of the cells on slow ramps is 0.09 to 1.09 uA.
