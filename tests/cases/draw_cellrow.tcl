@@ -13,15 +13,5 @@ set variants [list \
     moscap_row {amret::moscap_draw {units {x1 2 x2 3}}} \
     moscap_pfet {amret::moscap_draw {type pfet_01v8 w 1 l 1 units {C 1}}}]
 
-# Draw each variant in its own cell and count Magic DRC errors
-foreach {name body} $variants {
-    drc off
-    load $name -silent
-    if {[catch {eval $body} message]} {
-        puts "variant $name error $message"
-        continue
-    }
-    lassign [amret::drcErrors] listed counted
-    puts "variant $name drc $listed $counted"
-}
+drawVariants $variants
 quit -noprompt

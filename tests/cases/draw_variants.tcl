@@ -15,15 +15,5 @@ set variants {
     diffusion_too_narrow {amret::rect ndiff 0 0 0.145 0.5}
 }
 
-# Draw each variant in its own cell and count Magic DRC errors
-foreach {name body} $variants {
-    drc off
-    load $name -silent
-    if {[catch {eval $body} message]} {
-        puts "variant $name error $message"
-        continue
-    }
-    lassign [amret::drcErrors] listed counted
-    puts "variant $name drc $listed $counted"
-}
+drawVariants $variants
 quit -noprompt
