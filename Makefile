@@ -7,23 +7,31 @@ CELLS = amret_tgate_s amret_tgate_a amret_tgate_n amret_tgate_u amret_guard_p am
 	amret_gain_core amret_clockgen
 LIBRARY = lib/amret/amret.tcl lib/amret/capcc.tcl lib/amret/row.tcl lib/amret/cellrow.tcl lib/amret/pkgIndex.tcl layout/common.tcl
 
-.PHONY: all test check check-layout studies clean $(CELLS)
+.PHONY: all cells sizing test check check-layout studies clean $(CELLS)
 
-all: $(CELLS)
+# Size first, then draw what the sizes changed
+all: sizing
+	@$(MAKE) --no-print-directory cells
+
+cells: $(CELLS)
 
 $(CELLS): %: build/gds/%.gds
 
+# Run the sizing script, which rewrites sizing/sizes.tcl only when it changes
+sizing:
+	tclsh sizing/size.tcl
+
 # Draw each cell in Magic and write its GDS
-build/gds/%.gds: layout/%.tcl $(LIBRARY)
+build/gds/%.gds: layout/%.tcl $(LIBRARY) sizing/sizes.tcl
 	@mkdir -p build/log
 	$(MAGIC) $< > build/log/$*.log 2>&1 || { tail -n 20 build/log/$*.log; exit 1; }
 	@grep -E '^$*: ' build/log/$*.log
 
-check: all
+check: cells
 	tclsh tests/run.tcl
 
 # Check guard rings, dummy rings and dummy switches in the built layouts
-check-layout: all
+check-layout: cells
 	AMRET_LAYOUTS="$(CELLS:%=build/gds/%.gds)" $(MAGIC) check/layout.tcl
 
 # Run the own tests and the layout check, then the sign-off, and print what is still open

@@ -1,13 +1,13 @@
 # Capacitor array of the op-amp
 source [file join [file dirname [info script]] common.tcl]
 build amret_capcc_opamp {
-    amret::capcc_draw {
-        rows 6 columns 7 capacitors {
-            C1 {units 12 nets {vi1 a} bottom a}
-            C2 {units 12 nets {vref c} bottom c}
-            Ct {units 6 nets {vi1 t} bottom t}
-            Ch {units 6 nets {h vu1} bottom vu1}
-            Cf {units 6 nets {vi2 OUT} bottom OUT}
-        }
+    if {$sizes(array) ne "plain"} {
+        error "amret::capcc draws plain cap_mim_m3_1 units only, and the sizes ask for a $sizes(array) array"
     }
+    amret::capcc_draw [list w $sizes(unit_w) l $sizes(unit_l) capacitors [list \
+        C1 [list units $sizes(c1_units) nets {vi1 a} bottom a] \
+        C2 [list units $sizes(c2_units) nets {vref c} bottom c] \
+        Ct [list units $sizes(ct_units) nets {vi1 t} bottom t] \
+        Ch [list units $sizes(ch_units) nets {h vu1} bottom vu1] \
+        Cf [list units $sizes(cf_units) nets {vi2 OUT} bottom OUT]]]
 }

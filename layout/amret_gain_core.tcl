@@ -21,7 +21,7 @@ build amret_gain_core {
 
     # Size the NMOS rows, flipped so that their drains face the loads
     set bias {w 2 l 4 reference IBIAS ratios {IBIAS 1 pbias 2} flip 1}
-    set pair {w 6 l 2 pattern ABBA ga vi1 gb vref da vu1 db vref flip 1}
+    set pair [list w $::sizes(pair_w) l $::sizes(pair_l) pattern ABBA ga vi1 gb vref da vu1 db vref flip 1]
     set stage {w 6 l 2 units {A A A} gates {A vi2} drains {A out} flip 1}
     set extents [list [amret::mirror_extent $bias] [amret::pair_extent $pair] [amret::row_extent $stage]]
 

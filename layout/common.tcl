@@ -4,6 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require amret
 
+# Read the sizes that the sizing script chose
+source [file join $root sizing sizes.tcl]
+
 proc start {name} {
     global root
     file mkdir [file join $root build mag] [file join $root build gds]

@@ -1,0 +1,3 @@
+* capacitor parameters with the MIM area value garbled
+.param sw_cap_mim_ca = {2e-15x+corner_factor*0.0}
+.param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}

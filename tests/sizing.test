@@ -1,0 +1,244 @@
+# Sizing script procedures and derivations
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root tests common.tcl]
+source [file join $root sizing sizing.tcl]
+source [file join $root sizing derivations.tcl]
+set sizing::runRoot [file join $root build tests sizing]
+set limits [file join $root signoff amret.limits.toml]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+# Figures of an ngspice log
+test sizing-figures-good {both figures are read and v(out) is not taken as one} -body {
+    set figures [sizing::figures [readFile [file join $cases sizing_good.log]]]
+    list [sizing::figure $figures shared_fc] [sizing::figure $figures final_v] [dict size $figures]
+} -result {91.6023 0.86667 2}
+
+test sizing-figures-missing {a figure that the log does not print stops} -body {
+    sizing::figure [sizing::figures [readFile [file join $cases sizing_good.log]]] dt_ns lag
+} -returnCodes error -result {figure dt_ns of lag is missing}
+
+test sizing-figures-garbled {a value that is not a number stops} -body {
+    sizing::figure [sizing::figures [readFile [file join $cases sizing_garbled.log]]] shared_fc
+} -returnCodes error -result {figure shared_fc is garbled: '9.16e-14.2'}
+
+test sizing-figures-nan {nan is not a number} -body {
+    sizing::figure [sizing::figures [readFile [file join $cases sizing_garbled.log]]] final_v
+} -returnCodes error -result {figure final_v is garbled: 'nan'}
+
+test sizing-figures-twice {a figure printed twice stops} -body {
+    sizing::figure [sizing::figures [readFile [file join $cases sizing_twice.log]]] shared_fc
+} -returnCodes error -result {figure shared_fc is garbled: printed twice}
+
+test sizing-figures-empty {an empty log gives no figures} -body {
+    dict size [sizing::figures ""]
+} -result 0
+
+# Comparisons, each just inside and just past its tolerance, in both orders
+foreach {name computed simulated kind bar outcome} {
+    relative-inside-high 1.0199 1.0 relative 0.02 ok
+    relative-past-high 1.0201 1.0 relative 0.02 error
+    relative-inside-low 0.9801 1.0 relative 0.02 ok
+    relative-past-low 0.9799 1.0 relative 0.02 error
+    relative-swapped-inside 1.0 1.0199 relative 0.02 ok
+    relative-swapped-past 1.0 1.0205 relative 0.02 error
+    relative-negative-inside -1.0199 -1.0 relative 0.02 ok
+    relative-negative-past -1.0201 -1.0 relative 0.02 error
+    db-inside-high 30.55 30.06 db 0.5 ok
+    db-past-high 30.57 30.06 db 0.5 error
+    db-inside-low 29.57 30.06 db 0.5 ok
+    db-past-low 29.55 30.06 db 0.5 error
+    db-swapped-past 30.06 30.57 db 0.5 error
+    lag-inside 71.9 70.0 db 2.0 ok
+    lag-past 72.1 70.0 db 2.0 error
+} {
+    test sizing-compare-$name "comparison $name" -body {
+        if {[catch {sizing::compare $name $computed $simulated $bar $kind} message]} {
+            if {![string match "comparison outside its tolerance, $name: computed*" $message]} {
+                error "unexpected message: $message"
+            }
+            set message error
+        } else {
+            set message ok
+        }
+        set message
+    } -result $outcome
+}
+
+test sizing-compare-names-both {the stop names the computed and the simulated figure} -body {
+    sizing::compare "shared charge (C)" 1.03e-13 1.0e-13 0.02
+} -returnCodes error -match glob -result {*computed 1.03e-13, ngspice 1e-13, difference +3.00 %*}
+
+test sizing-compare-listed-miss {a listed miss is kept and does not stop} -body {
+    set sizing::misses {}
+    sizing::compare printed 42.10 30.06 0.5 db "the printed form"
+    list [llength $sizing::misses] [string match {printed: the printed form, computed 42.1, ngspice 30.06, difference +12.04 dB} [lindex $sizing::misses 0]]
+} -result {1 1}
+
+test sizing-compare-zero {a simulated zero has no relative tolerance} -body {
+    sizing::compare zero 1.0 0.0 0.02
+} -returnCodes error -result {zero: a simulated figure of zero has no relative tolerance}
+
+test sizing-compare-garbled {a computed figure that is not a number stops} -body {
+    sizing::compare garbled 1.0x 1.0 0.02
+} -returnCodes error -result {garbled: '1.0x' is not a number}
+
+test sizing-compare-kind {an unknown kind stops} -body {
+    sizing::compare kind 1.0 1.0 0.02 percent
+} -returnCodes error -result {kind: unknown kind of comparison percent}
+
+# Statistics
+test sizing-sigma-hand {sample sigma of 1, 2, 3, 4 is sqrt(5/3)} -body {
+    format %.6f [sizing::sigma {4 1 3 2}]
+} -result [format %.6f [expr {sqrt(5.0 / 3)}]]
+
+test sizing-sigma-one {one value has no sigma} -body {
+    sizing::sigma {1.0}
+} -returnCodes error -result {a sigma needs two values or more, got 1}
+
+test sizing-sigma-garbled {a sample that is not a number stops} -body {
+    sizing::sigma {1.0 two 3.0}
+} -returnCodes error -result {'two' is not a number}
+
+# Corners of the locked limits file
+test sizing-corners-locked {the five corners, with the slow corner's passives} -body {
+    set corners [sizing::corners $limits]
+    list [dict keys $corners] [dict get $corners ss vdd] [dict get $corners ss temp] \
+        [dict get $corners ss res] [dict get $corners ff cap] [dict get $corners tt cap]
+} -result {{tt ss ff fs sf} 1.62 125 high low nom}
+
+test sizing-corners-garbled {a supply that is not a number stops} -body {
+    sizing::corners [file join $cases sizing_corners_garbled.toml]
+} -returnCodes error -match glob -result {corner tt has vdd 1.8v, not a number}
+
+test sizing-corners-no-temp {a corner without a temperature stops} -body {
+    sizing::corners [file join $cases sizing_corners_no_temp.toml]
+} -returnCodes error -match glob -result {a corner in * has no temp}
+
+test sizing-corners-bad-cap {an unknown capacitor corner stops} -body {
+    sizing::corners [file join $cases sizing_corners_bad_cap.toml]
+} -returnCodes error -result {corner ss has cap highest}
+
+test sizing-corners-missing {a missing limits file stops} -body {
+    sizing::corners [file join $cases sizing_no_such_file.toml]
+} -returnCodes error -match glob -result {cannot read *}
+
+# MIM unit from the kit's parameters
+test sizing-mim-nominal {2 fF/um2 on 10.15 um x 10.15 um is 206.045 fF} -body {
+    set parameters [sizing::mimParameters nom]
+    format %.4f [expr {[sizing::mimCapacitance $parameters 10 10] * 1e15}]
+} -result 206.0450
+
+test sizing-mim-high {2.23 fF/um2 on 10.245 um x 10.245 um at high capacitance} -body {
+    set parameters [sizing::mimParameters high]
+    format %.3f [expr {[sizing::mimCapacitance $parameters 10 10] * 1e15}]
+} -result 234.061
+
+test sizing-mim-garbled {a garbled area parameter stops} -body {
+    sizing::mimParameters nom [file join $cases sizing_cap_garbled.spice]
+} -returnCodes error -match glob -result {sw_cap_mim_ca in * is not a number: 2e-15x, 0.0}
+
+test sizing-mim-missing {a missing edge parameter stops} -body {
+    sizing::mimParameters nom [file join $cases sizing_cap_missing.spice]
+} -returnCodes error -match glob -result {no sw_cap_mim_dw in *}
+
+# Derivations against hand figures
+test sizing-derive-share {1 pF and 3 pF at 0.8 V apart share 0.6 pC} -body {
+    format %.4e [derive::sharedCharge 1e-12 3e-12 1.3 0.5]
+} -result 6.0000e-13
+
+test sizing-derive-share-sense {the charge changes sign with the levels} -body {
+    format %.4e [derive::sharedCharge 3e-12 1e-12 0.5 1.3]
+} -result -6.0000e-13
+
+test sizing-derive-finite {(1 + 2)/50 and (1 + 2)/50^2} -body {
+    list [format %.6f [derive::finiteGainError 2 50 1]] [format %.6f [derive::finiteGainError 2 50 2]]
+} -result {0.060000 0.001200}
+
+test sizing-derive-finite-order {no third order} -body {
+    derive::finiteGainError 2 50 3
+} -returnCodes error -result {no finite-gain error of order 3}
+
+test sizing-derive-sequential {1/(2 tan) and 2/tan at 20 kHz and 100 kHz} -body {
+    set values {}
+    foreach frequency {1e3 20e3 100e3} {
+        foreach form {derived printed} {
+            lappend values [format %.2f [derive::sequentialCmrr $frequency 500e-9 $form]]
+        }
+    }
+    set values
+} -result {56.08 68.12 30.06 42.10 16.06 28.10}
+
+test sizing-derive-dc-gain {30 (400 + 20 + 1) is 82.03 dB, and Cvi1 = Cs takes 6.02 dB off} -body {
+    list [format %.2f [sizing::db [derive::dcGain 20 30 1.24e-12 0]]] \
+        [format %.2f [sizing::db [derive::dcGain 20 30 1.24e-12 1.24e-12]]]
+} -result {82.03 76.01}
+
+test sizing-derive-loop {1 pF each way at 100 uS is 30 ns, and 10 ns without load} -body {
+    list [format %.1f [expr {[derive::loopTime 100e-6 1e-12 1e-12 1e-12] * 1e9}]] \
+        [format %.1f [expr {[derive::loopTime 100e-6 1e-12 1e-12 0] * 1e9}]]
+} -result {30.0 10.0}
+
+test sizing-derive-noise {8 kT/C of 2.47 pF at 27 C is 115.85 uV, 115.85 nV/rtHz at 2 MHz} -body {
+    lassign [derive::sampledNoise 2.47e-12 2.47e-12 27 500e-9] rms density
+    list [format %.2f [expr {$rms * 1e6}]] [format %.2f [expr {$density * 1e9}]]
+} -result {115.85 115.85}
+
+# ngspice runs through the script's own procedure
+set typical [dict get [sizing::corners $limits] tt]
+
+test sizing-simulate-figure {a deck's figure comes back with its parameter} -body {
+    set figures [sizing::simulate test_figure sizing_figure $typical params {level 0.7} \
+        source [file join $cases sizing_figure.sp]]
+    format %.3f [sizing::figure $figures twice_v]
+} -result 1.400
+
+test sizing-simulate-silent {a deck that prints no figure stops} -body {
+    sizing::simulate test_silent sizing_silent $typical source [file join $cases sizing_silent.sp]
+} -returnCodes error -match glob -result {ngspice printed no figures for test_silent*}
+
+test sizing-simulate-broken {an ngspice error stops, although the deck would print} -body {
+    sizing::simulate test_broken sizing_broken $typical source [file join $cases sizing_broken.sp]
+} -returnCodes error -match glob -result {ngspice failed on test_broken*}
+
+test sizing-simulate-no-deck {a missing deck stops} -body {
+    sizing::simulate test_none sizing_none $typical source [file join $cases sizing_none.sp]
+} -returnCodes error -match glob -result {no deck *}
+
+test sizing-simulate-no-cell {a missing cell netlist stops before ngspice runs} -body {
+    sizing::simulate test_cell sizing_figure $typical cells amret_nokit \
+        source [file join $cases sizing_figure.sp]
+} -returnCodes error -result {no netlist cells/amret_nokit.spice}
+
+test sizing-simulate-no-process {a process that the kit does not have stops} -body {
+    sizing::simulate test_kit sizing_figure [dict replace $typical process nokit] \
+        source [file join $cases sizing_figure.sp]
+} -returnCodes error -result {the kit has no combined/continuous/parameters_fet_nokit.spice}
+
+# The committed sizes are the ones that the script writes
+test sizing-sizes-current {sizing/sizes.tcl equals the committed file} -body {
+    set path [file join $root sizing sizes.tcl]
+    if {![file exists $path]} {
+        error "no sizing/sizes.tcl"
+    }
+    set first [lindex [split [readFile $path] \n] 0]
+    if {![string match "*Generated by sizing/size.tcl*" $first]} {
+        error "sizing/sizes.tcl does not say that it is generated: $first"
+    }
+    if {[catch {exec git -C $root diff --quiet HEAD -- sizing/sizes.tcl} message]} {
+        error "sizing/sizes.tcl differs from the committed file, or git cannot tell: $message"
+    }
+    if {[catch {exec git -C $root ls-files --error-unmatch sizing/sizes.tcl} message]} {
+        error "sizing/sizes.tcl is not committed: $message"
+    }
+    set ok 1
+} -result 1
+
+cleanupTests
