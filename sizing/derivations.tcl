@@ -56,14 +56,6 @@ proc derive::inputCapacitance {ground gateDrain a1} {
     return [expr {$ground + ($a1 + 1.0) * $gateDrain}]
 }
 
-# Time constant of a stage closed by a capacitor
-#
-# feedback is the capacitor from output to input, input the rest of the
-# input node and load the capacitance at the output.
-proc derive::loopTime {gm feedback input load} {
-    return [expr {($load * ($feedback + $input) + $feedback * $input) / ($gm * $feedback)}]
-}
-
 # kT/C noise of C1 and C2 referred to the input
 #
 # The a and c nodes carry kT/C1 and kT/C2 when S1 and S2 open, which is
@@ -89,15 +81,16 @@ proc derive::sampledNoise {c1 c2 temperature period} {
 #   ramp   Ct hands over the part of vi1's rise that falls in phase 1
 #   hold   OUT holds through phase 2, so part of each term is lost
 #   a2     A2 has not quite settled when S1 opens
+#   reset  A1 and A3 have not quite settled when S4 opens
 # caps holds c1 c2 ct ch cf load and series (a resistor in series with
 # C2, 0 for none), point the figures of core_op.sp and edges the period,
-# the time phi1s is closed, the time phi1e is open and the lead of phi1e
-# on phi1s. The result is a dict of the terms and their sum, dt.
+# the time phi1s is closed, the time phi1e is open, the lead of phi1e on
+# phi1s and the time phi2e is closed. The result is a dict of the terms and their sum, dt.
 proc derive::lagDifference {caps point edges} {
     foreach name {c1 c2 ct ch cf load series} {
         set $name [dict get $caps $name]
     }
-    foreach name {gm1 gm2 gm3 gds1 gds3 gds_load1 gds_load3 cgg_a1 c_gd1 c_vu1 c_vi2 c_out} {
+    foreach name {gm1 gm2 gm3 gds1 gds3 gds_load1 gds_load3 cgg_a1 c_gd1 c_vu1 c_vi2 c_vref c_out} {
         set $name [dict get $point $name]
     }
     set period [dict get $edges period]
@@ -129,11 +122,33 @@ proc derive::lagDifference {caps point edges} {
     set residue [expr {$open * ($c1 / $output + $ct / $cf * $c1 / ($c1 + $ct + $ch + $cvi1))}]
     dict set terms a2 [expr {$residue * exp(-$track / $tau2)}]
 
+    # Phase-2 mode of A1 and A3 still carrying C1's charge when S4 opens
+    #
+    # A1 closed by Ct and A3 share one slow mode through Cs and Ch, whose
+    # time constant is the larger root of b2 s^2 + b1 s + 1. It must carry
+    # the charge that C1 handed Ch, and what is left of it when phi2e
+    # falls stays on vref.
+    set g3 [expr {$gm3 + $gds3 + $gds_load3}]
+    set cxr [expr {$cs + $ct + $cvi1}]
+    set ku [expr {$ct / $cxr}]
+    set kr [expr {$cs / $cxr}]
+    set ca [expr {$ct * (1.0 - $ku) + $ch}]
+    set cb [expr {$c_vref + $cs * (1.0 - $kr) + $ch}]
+    set cm [expr {$ch + $cs * $ct / $cxr}]
+    set b1 [expr {$ca * $cxr / ($gm1 * $ct) + ($cb + $cm * $cs / $ct) / $g3}]
+    set b2 [expr {($ca * $cb - $cm * $cm) / ($gm1 * $g3 * $ku)}]
+    set tauReset [expr {($b1 + sqrt($b1 * $b1 - 4.0 * $b2)) / 2.0}]
+    set q [expr {(-$cm / $tauReset - $gm1 * $kr) / (-$ca / $tauReset + $gm1 * $ku)}]
+    set rho [expr {-($kr + $ku * $q)}]
+    set vrefResidue [expr {$ch * $share * $period / ($g3 * $tauReset) * exp(-[dict get $edges reset] / $tauReset)}]
+    dict set terms reset [expr {$vrefResidue * (1.0 + $rho + ($cvi1 * $rho + $c_gd1 * ($rho + $q)) / $cs)}]
+
     set dt 0.0
     foreach value [dict values $terms] {
         set dt [expr {$dt + $value}]
     }
     dict set terms dt $dt
     dict set terms a2_loop $tau2
+    dict set terms reset_loop $tauReset
     return $terms
 }

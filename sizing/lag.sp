@@ -68,6 +68,13 @@ let stop = periods * 500n
 set stop = "$&stop"
 tran 0.5n $stop 0 2n
 
+* Stop without figures if the run aborted early
+let last = time[length(time) - 1]
+if last < $stop * 0.9999
+  echo "lag: the run stopped at $&last s"
+  quit
+end
+
 * Average the difference of the outputs over each of the last two periods
 * Read the means from a 0.5 ns grid, because meas keeps only seven digits of
 * each output, which rounds the lag to 0.08 ns.

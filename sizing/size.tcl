@@ -163,11 +163,10 @@ foreach name [dict keys $corners] {
 
 # Lag difference of the sampling paths, and the loop time constants
 #
-# The hand model stops the script at tt only. Away from tt it is kept as a
-# listed miss, because at ss it reads about 2.8 ns under ngspice, so the
-# budget is held to the larger of the two figures.
+# The hand model reads up to 1.8 ns under ngspice at ss, so the budget is
+# held to the larger of the two figures.
 sizing::say "== lag difference of the V1 and V2 sampling paths"
-set edges {period 500e-9 track 238e-9 hold 259.5e-9 lead 2.5e-9}
+set edges {period 500e-9 track 238e-9 hold 259.5e-9 lead 2.5e-9 reset 246e-9}
 foreach name [dict keys $corners] {
     set point [dict get $operating $name]
     set capacitors [values $mim $name $units 1]
@@ -179,21 +178,14 @@ foreach name [dict keys $corners] {
     set simulated [expr {[sizing::figure $figures dt_ns lag_$name] * 1e-9}]
     set computedDb [sizing::db [expr {1.0 / (2 * $derive::pi * 1e3 * abs($computed))}]]
     set simulatedDb [sizing::db [expr {1.0 / (2 * $derive::pi * 1e3 * abs($simulated))}]]
-    if {$name eq "tt"} {
-        set miss ""
-    } else {
-        set miss "the hand lag model away from tt"
-    }
     set result(lag_$name) [list $computed $simulated [sizing::compare \
-        "lag difference at $name, as CMRR at 1 kHz (dB)" $computedDb $simulatedDb [dict get $tolerance lag] db $miss]]
+        "lag difference at $name, as CMRR at 1 kHz (dB)" $computedDb $simulatedDb [dict get $tolerance lag] db]]
     dict set operating $name lag $computed
     dict set operating $name lag_simulated $simulated
     dict set operating $name a2_loop [dict get $terms a2_loop]
 
-    # A1 closed by Ct in phase 2, with Ch to vref as its load
-    set cvi1 [expr {[dict get $point cgg_a1] - [dict get $point c_gd1]}]
-    dict set operating $name a1_loop [derive::loopTime [dict get $point gm1] [dict get $capacitors ct] \
-        [expr {[dict get $capacitors cs] + $cvi1}] [expr {[dict get $capacitors ch] + [dict get $point c_vu1]}]]
+    # A1 closed by Ct in phase 2 settles through its mode shared with A3
+    dict set operating $name a1_loop [dict get $terms reset_loop]
     dict set operating $name a3_loop [expr {([dict get $capacitors c2] + [dict get $point c_vref]) / \
         ([dict get $point gm3] + [dict get $point gds3] + [dict get $point gds_load3])}]
     sizing::say [format "  %s: A1 loop %.1f ns, A3 loop %.1f ns, A2 loop %.1f ns" $name \

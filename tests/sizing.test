@@ -181,11 +181,6 @@ test sizing-derive-dc-gain {30 (400 + 20 + 1) is 82.03 dB, and Cvi1 = Cs takes 6
         [format %.2f [sizing::db [derive::dcGain 20 30 1.24e-12 1.24e-12]]]
 } -result {82.03 76.01}
 
-test sizing-derive-loop {1 pF each way at 100 uS is 30 ns, and 10 ns without load} -body {
-    list [format %.1f [expr {[derive::loopTime 100e-6 1e-12 1e-12 1e-12] * 1e9}]] \
-        [format %.1f [expr {[derive::loopTime 100e-6 1e-12 1e-12 0] * 1e9}]]
-} -result {30.0 10.0}
-
 test sizing-derive-noise {8 kT/C of 2.47 pF at 27 C is 115.85 uV, 115.85 nV/rtHz at 2 MHz} -body {
     lassign [derive::sampledNoise 2.47e-12 2.47e-12 27 500e-9] rms density
     list [format %.2f [expr {$rms * 1e6}]] [format %.2f [expr {$density * 1e9}]]
@@ -221,6 +216,70 @@ test sizing-simulate-no-process {a process that the kit does not have stops} -bo
     sizing::simulate test_kit sizing_figure [dict replace $typical process nokit] \
         source [file join $cases sizing_figure.sp]
 } -returnCodes error -result {the kit has no combined/continuous/parameters_fet_nokit.spice}
+
+# Lag model
+set lagPoint {gm1 260.7e-6 gm2 391.1e-6 gm3 260.7e-6 gds1 1.413e-6 gds3 1.413e-6 gds_load1 0.1225e-6
+    gds_load3 0.1225e-6 cgg_a1 259.6e-15 c_gd1 6.12e-15 c_vu1 7.3e-15 c_vi2 389e-15 c_vref 179e-15 c_out 11.2e-15}
+set lagCaps {c1 2.47e-12 c2 2.47e-12 ct 1.24e-12 ch 1.24e-12 cf 1.24e-12 load 5e-12 series 0}
+set lagEdges {period 500e-9 track 238e-9 hold 259.5e-9 lead 2.5e-9 reset 246e-9}
+
+test sizing-lag-series {a resistor in series with C2 moves dt by exactly R C2} -body {
+    set without [dict get [derive::lagDifference $lagCaps $lagPoint $lagEdges] dt]
+    set with [dict get [derive::lagDifference [dict replace $lagCaps series 4000] $lagPoint $lagEdges] dt]
+    format %.3f [expr {($with - $without) * 1e9}]
+} -result -9.880
+
+test sizing-lag-terms {A1 and A3 terms by hand: C1 (1 + Cvu1/Ch)/gm1 and C2/(gm3 + gds3 + gds of the load)} -body {
+    set terms [derive::lagDifference $lagCaps $lagPoint $lagEdges]
+    list [format %.3f [expr {[dict get $terms a1] * 1e9}]] [format %.3f [expr {[dict get $terms a3] * 1e9}]]
+} -result [list [format %.3f [expr {2.47e-12 * (1 + 7.3 / 1240) / 260.7e-6 * 1e9}]] \
+    [format %.3f [expr {-2.47e-12 / (260.7e-6 + 1.5355e-6) * 1e9}]]]
+
+test sizing-lag-sum {dt is the sum of its terms} -body {
+    set terms [derive::lagDifference $lagCaps $lagPoint $lagEdges]
+    set sum 0.0
+    foreach name {a1 a3 vu1 gd input ramp hold a2 reset} {
+        set sum [expr {$sum + [dict get $terms $name]}]
+    }
+    expr {abs($sum - [dict get $terms dt]) < 1e-15}
+} -result 1
+
+test sizing-lag-missing {a missing operating-point figure stops} -body {
+    derive::lagDifference $lagCaps [dict remove $lagPoint c_gd1] $lagEdges
+} -returnCodes error -result {key "c_gd1" not known in dictionary}
+
+test sizing-miller {the gate-drain capacitance counts A1 + 1 times} -body {
+    format %.1f [expr {[derive::inputCapacitance 20e-15 6e-15 20] * 1e15}]
+} -result 146.0
+
+# Generated sizes file
+set sizesFile [file join $root build tests sizing sizes_case.tcl]
+file mkdir [file dirname $sizesFile]
+
+test sizing-write-new {a new file is written and reads back} -body {
+    file delete $sizesFile
+    set written [sizing::writeSizes $sizesFile {"Array" {c1_units 12 array plain}}]
+    source $sizesFile
+    list $written $sizes(c1_units) $sizes(array)
+} -result {1 12 plain}
+
+test sizing-write-same {the same sizes leave the file and its time alone} -body {
+    file mtime $sizesFile 1000000000
+    set written [sizing::writeSizes $sizesFile {"Array" {c1_units 12 array plain}}]
+    list $written [file mtime $sizesFile]
+} -result {0 1000000000}
+
+test sizing-write-changed {a changed size rewrites the file} -body {
+    sizing::writeSizes $sizesFile {"Array" {c1_units 16 array plain}}
+} -result 1
+
+test sizing-write-bad-name {a size name with capitals stops} -body {
+    sizing::writeSizes $sizesFile {"Array" {C1_units 12}}
+} -returnCodes error -result {size name 'C1_units' is not a plain lower-case name}
+
+test sizing-write-two-words {a size of two words stops} -body {
+    sizing::writeSizes $sizesFile {"Array" {array {plain stacked}}}
+} -returnCodes error -result {size array is not one word: 'plain stacked'}
 
 # The committed sizes are the ones that the script writes
 test sizing-sizes-current {sizing/sizes.tcl equals the committed file} -body {
