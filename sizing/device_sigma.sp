@@ -28,19 +28,6 @@ Iload load 0 2u
 xload_pfet load load vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3
 .ends
 
-* Gain core with A1 and A2 closed on themselves
-*
-* vi1 follows vu1 through a low-pass of 1e9 s, so the loop is closed at DC
-* and open for the 1 Hz drive in series with it.
-.subckt stage_pair vdd
-Ibias vdd ibias 2u
-xcore vi1 vu1 vref vi2 out ibias vdd 0 amret_gain_core
-Rloop1 vu1 held 1G
-Chold held 0 1
-Vdrive vi1 held dc 0 ac 1
-Rloop2 out vi2 1G
-.ends
-
 xset1 vdd mid sum geometries
 xset2 vdd mid sum geometries
 xset3 vdd mid sum geometries
@@ -82,52 +69,12 @@ xset38 vdd mid sum geometries
 xset39 vdd mid sum geometries
 xset40 vdd mid sum geometries
 
-xcore1 vdd stage_pair
-xcore2 vdd stage_pair
-xcore3 vdd stage_pair
-xcore4 vdd stage_pair
-xcore5 vdd stage_pair
-xcore6 vdd stage_pair
-xcore7 vdd stage_pair
-xcore8 vdd stage_pair
-xcore9 vdd stage_pair
-xcore10 vdd stage_pair
-xcore11 vdd stage_pair
-xcore12 vdd stage_pair
-xcore13 vdd stage_pair
-xcore14 vdd stage_pair
-xcore15 vdd stage_pair
-xcore16 vdd stage_pair
-xcore17 vdd stage_pair
-xcore18 vdd stage_pair
-xcore19 vdd stage_pair
-xcore20 vdd stage_pair
-xcore21 vdd stage_pair
-xcore22 vdd stage_pair
-xcore23 vdd stage_pair
-xcore24 vdd stage_pair
-xcore25 vdd stage_pair
-xcore26 vdd stage_pair
-xcore27 vdd stage_pair
-xcore28 vdd stage_pair
-xcore29 vdd stage_pair
-xcore30 vdd stage_pair
-xcore31 vdd stage_pair
-xcore32 vdd stage_pair
-xcore33 vdd stage_pair
-xcore34 vdd stage_pair
-xcore35 vdd stage_pair
-xcore36 vdd stage_pair
-xcore37 vdd stage_pair
-xcore38 vdd stage_pair
-xcore39 vdd stage_pair
-xcore40 vdd stage_pair
 
 .options klu
 
 .control
 set noaskquit
-echo "device_sigma: $&copies copies of every geometry and of the gain core"
+echo "device_sigma: $&copies copies of every geometry"
 if copies > 40 | copies < 2
   echo "device_sigma: the deck holds 40 copies, not $&copies"
   quit 1
@@ -217,31 +164,6 @@ foreach geometry pair_nfet load_pfet
   end
 end
 
-* Gain cores: Vio = VREF - vi1 at A1's switching point
-let k = 1
-while k <= copies
-  set reference = "xcore{$&k}.vref"
-  set input = "xcore{$&k}.vi1"
-  let value = 1e99
-  let value = (v($reference) - v($input)) * 1e6
-  if abs(value) < 1e98
-    echo "vio_uv_$&k = $&value"
-  end
-  let k = k + 1
-end
-
-* A1's gain from the 1 Hz drive
-ac lin 1 1 1
-let k = 1
-while k <= copies
-  set output = "xcore{$&k}.vu1"
-  let value = 1e99
-  let value = mag(v($output))
-  if value < 1e98
-    echo "a1_$&k = $&value"
-  end
-  let k = k + 1
-end
 quit
 .endc
 

@@ -99,6 +99,15 @@ foreach frequency {20e3 100e3} {
             [dict get $tolerance cmrr] db "the printed form 2/tan(pi f T/2) of section 2.4.1"]]
 }
 
+proc values {mim corner units stack} {
+    set result {}
+    foreach name {c1 c2 ct ch cf} {
+        dict set result $name [expr {$stack * [dict get $units $name] * [dict get $mim $corner]}]
+    }
+    dict set result cs [derive::series [dict get $result c1] [dict get $result c2]]
+    return $result
+}
+
 # Stage operating points at every corner
 sizing::say "== operating points of the gain core"
 set operating {}
@@ -114,22 +123,132 @@ foreach name [dict keys $corners] {
         [expr {[dict get $point gm2] * 1e6}] [dict get $point idd_ua]]
 }
 
-#OFFSET
-set chargeSigma 0.042e-15
-set vioA1Sigma 5.2e-6
-set chosenUnits 12
+# Offset sigma from the kit's mismatch models
+#
+# Each side of the dummy-side table leaves a charge whose sigma is the
+# devices' threshold sigma times their channel charge per volt, half of a
+# main device's channel and the whole of a dummy's. S3's opening charge is
+# left out, because vi1 floats once S4 has opened and S1 and S2 then reset
+# a and c, and its closing residue counts at half weight.
+sizing::say "== offset sigma over mismatch at tt"
+set point [dict get $operating tt]
+set level [dict get $point vsw1_v]
+set figures [sizing::simulate device_sigma device_sigma $typical mismatch 1 params [list copies 40 vsum $level]]
+proc deviceCharge {figures geometry} {
+    return [expr {[sizing::figure $figures cch_${geometry}_ff device_sigma] * 1e-15 *
+        [sizing::figure $figures sigma_vth_${geometry}_mv device_sigma] * 1e-3}]
+}
+# Dummies are listed side by side, the counted side first
+set gate {main {nfet_0p84 pfet_1p68} dummy {nfet_0p42 pfet_0p84}}
+set unitFinger {main {nfet_0p42 nfet_0p42 pfet_0p84 pfet_0p84} dummy {nfet_0p42 pfet_0p84 nfet_0p42 pfet_0p84}}
+set sides [list \
+    s6_vi1 1.0 sum $gate opening \
+    s5_t 1.0 sum $gate opening \
+    s4_t 1.0 sum $gate opening \
+    s1_a 0.5 mid $gate opening \
+    s2_c 0.5 mid $gate opening \
+    s3_close 0.5 mid $unitFinger closing \
+    s3_a 0.0 mid $unitFinger opening \
+    s3_c 0.0 mid $unitFinger opening]
+set chargeVariance 0.0
+foreach {side weight where devices event} $sides {
+    set variance 0.0
+    foreach geometry [dict get $devices main] {
+        set share [expr {$event eq "closing" ? 1.0 : 0.5}]
+        set variance [expr {$variance + ($share * [deviceCharge $figures ${geometry}_$where]) ** 2}]
+    }
+    set dummies [dict get $devices dummy]
+    if {$event eq "opening"} {
+        set dummies [lrange $dummies 0 1]
+    }
+    foreach geometry $dummies {
+        set variance [expr {$variance + [deviceCharge $figures ${geometry}_$where] ** 2}]
+    }
+    set chargeVariance [expr {$chargeVariance + $weight * $weight * $variance}]
+    dict set sideSigma $side [expr {sqrt($variance)}]
+}
+set chargeSigma [expr {sqrt($chargeVariance)}]
+set pairRatio [expr {8 * [sizing::figure $figures gm_load_pfet_us device_sigma] /
+    (4 * [sizing::figure $figures gm_pair_nfet_us device_sigma])}]
+set vioSigma [expr {sqrt(2.0) * sqrt(([sizing::figure $figures sigma_vth_pair_nfet_mv device_sigma] * 1e-3 / 2) ** 2 +
+    ($pairRatio * [sizing::figure $figures sigma_vth_load_pfet_mv device_sigma] * 1e-3 / sqrt(8)) ** 2)}]
+set vioA1Sigma [expr {$vioSigma / [dict get $point a1]}]
+
+# Simulate the switch set and the pair over 40 samples
+set capacitors [values $mim tt [dict create c1 12 c2 12 ct 6 ch 6 cf 6] 1]
+set parameters [dict merge [dict filter $capacitors key c1 c2 ct ch cf] \
+    [list copies 40 vsum $level cvi1 [expr {[dict get $point cgg_a1] - [dict get $point c_gd1]}]]]
+set figures [sizing::simulate offset_sigma offset_sigma $typical mismatch 1 params $parameters \
+    cells {amret_tgate_a amret_tgate_s amret_tgate_u}]
+set totals {}
+foreach side [dict keys $sideSigma] {
+    dict set sideSamples $side {}
+}
+for {set copy 1} {$copy <= 40} {incr copy} {
+    set total 0.0
+    foreach {side weight where devices event} $sides {
+        set charge [sizing::figure $figures q_${side}_$copy offset_sigma]
+        dict lappend sideSamples $side $charge
+        set total [expr {$total + $weight * $charge}]
+    }
+    lappend totals $total
+}
+set chargeSigmaSimulated [sizing::sigma $totals]
+foreach side [dict keys $sideSigma] {
+    sizing::say [format "  %-8s %.4f fC by hand, %.4f fC over 40 samples" $side \
+        [expr {[dict get $sideSigma $side] * 1e15}] [expr {[sizing::sigma [dict get $sideSamples $side]] * 1e15}]]
+}
+set ratios {}
+foreach seed {1 2 3 4} {
+    set figures [sizing::simulate pair_sigma_$seed pair_sigma $typical mismatch 1 seed $seed \
+        params {copies 10} cells amret_gain_core]
+    for {set copy 1} {$copy <= 10} {incr copy} {
+        lappend ratios [expr {[sizing::figure $figures vio_uv_$copy pair_sigma_$seed] * 1e-6 /
+            [sizing::figure $figures a1_$copy pair_sigma_$seed]}]
+    }
+}
+set vioA1SigmaSimulated [sizing::sigma $ratios]
+set cs [dict get $capacitors cs]
+set offsetComputed [expr {sqrt(($chargeSigma / $cs) ** 2 + $vioA1Sigma ** 2)}]
+set offsetSimulated [expr {sqrt(($chargeSigmaSimulated / $cs) ** 2 + $vioA1SigmaSimulated ** 2)}]
+sizing::say [format "  charge %.4f fC by hand, %.4f fC over 40 samples; Vio/A1 %.2f uV by hand, %.2f uV over 40 cores" \
+    [expr {$chargeSigma * 1e15}] [expr {$chargeSigmaSimulated * 1e15}] [expr {$vioA1Sigma * 1e6}] \
+    [expr {$vioA1SigmaSimulated * 1e6}]]
+set result(offset) [list $offsetComputed $offsetSimulated \
+    [sizing::compare "offset sigma at Cs = [format %.3f [expr {$cs * 1e12}]] pF (V)" $offsetComputed $offsetSimulated \
+        [dict get $tolerance offset]]]
+if {max($vioA1Sigma, $vioA1SigmaSimulated) > [dict get $budget vio_a1]} {
+    error [format "the pair leaves a Vio/A1 sigma of %.2f uV, over the %.0f uV budget" \
+        [expr {1e6 * max($vioA1Sigma, $vioA1SigmaSimulated)}] [expr {1e6 * [dict get $budget vio_a1]}]]
+}
+
+# Choose the smallest array that holds the offset budget
+#
+# Cs/Cf = 1 ties Ct, Ch and Cf to half of C1, and the common-centroid
+# array takes one capacitor with an odd count at most, so C1 steps by 4
+# units. The larger of the two sigmas is used.
+set chargeWorst [expr {max($chargeSigma, $chargeSigmaSimulated)}]
+set vioWorst [expr {max($vioA1Sigma, $vioA1SigmaSimulated)}]
+set chosenUnits 0
+foreach count {4 8 12 16 20 24 28 32} {
+    set trial [dict create c1 $count c2 $count ct [expr {$count / 2}] ch [expr {$count / 2}] cf [expr {$count / 2}]]
+    set trialCs [dict get [values $mim tt $trial 1] cs]
+    set sigma [expr {sqrt(($chargeWorst / $trialCs) ** 2 + $vioWorst ** 2)}]
+    set bound [expr {3 * $sigma + [dict get $budget systematic]}]
+    sizing::say [format "  C1 of %2d units: Cs %.3f pF, 3 sigma %.1f uV, with the systematic allowance %.1f uV" \
+        $count [expr {$trialCs * 1e12}] [expr {3e6 * $sigma}] [expr {1e6 * $bound}]]
+    if {$bound <= [dict get $budget offset]} {
+        set chosenUnits $count
+        break
+    }
+}
+if {$chosenUnits == 0} {
+    error "no array up to 32 units of C1 holds the offset budget"
+}
 
 # Capacitor values of the chosen array
 set units [dict create c1 $chosenUnits c2 $chosenUnits ct [expr {$chosenUnits / 2}] \
     ch [expr {$chosenUnits / 2}] cf [expr {$chosenUnits / 2}]]
-proc values {mim corner units stack} {
-    set result {}
-    foreach name {c1 c2 ct ch cf} {
-        dict set result $name [expr {$stack * [dict get $units $name] * [dict get $mim $corner]}]
-    }
-    dict set result cs [derive::series [dict get $result c1] [dict get $result c2]]
-    return $result
-}
 
 # DC gain (section 2.6.1)
 sizing::say "== DC gain"
@@ -237,7 +356,7 @@ foreach {option optionUnits stack} $options {
     set capacitors [values $mim tt $optionUnits $stack]
     set cs [dict get $capacitors cs]
     lassign [derive::sampledNoise [dict get $capacitors c1] [dict get $capacitors c2] 27 $period] rms density
-    set offsetSigma [expr {sqrt(($chargeSigma / $cs) ** 2 + $vioA1Sigma ** 2)}]
+    set offsetSigma [expr {sqrt(($chargeWorst / $cs) ** 2 + $vioWorst ** 2)}]
     lassign [arrayArea $optionUnits $unitPositionArea] rows columns area refusal
     set total [expr {$area + $otherArea}]
     # Run the lag again where the capacitors differ, over 24 periods because
@@ -258,8 +377,13 @@ foreach {option optionUnits stack} $options {
         $lag <= [dict get $budget lag] && $total <= [dict get $budget area]}]
     dict set study $option [list cs $cs sigma $offsetSigma noise $density rows $rows columns $columns \
         area $total lag $lag fits $fits refusal $refusal]
-    sizing::say [format "  %s: Cs %.3f pF, offset 3 sigma %.1f uV, kT/C %.1f nV/rtHz, array %d x %d, cells %.0f um2, lag up to %.1f ns%s" \
-        $option [expr {$cs * 1e12}] [expr {3e6 * $offsetSigma}] [expr {$density * 1e9}] $rows $columns $total \
+    if {$refusal eq ""} {
+        set drawn [format "array %d x %d, cells %.0f um2" $rows $columns $total]
+    } else {
+        set drawn "no array"
+    }
+    sizing::say [format "  %s: Cs %.3f pF, offset 3 sigma %.1f uV, kT/C %.1f nV/rtHz, %s, lag up to %.1f ns%s" \
+        $option [expr {$cs * 1e12}] [expr {3e6 * $offsetSigma}] [expr {$density * 1e9}] $drawn \
         [expr {$lag * 1e9}] [expr {$fits ? "" : ", misses a budget"}]]
     if {$refusal ne ""} {
         sizing::say "    the array generator refuses it: $refusal"
@@ -280,8 +404,8 @@ set round {value {format %.4g $value}}
 set figureTable [list \
     cs_pf [apply $round [expr {[dict get $study $chosen cs] * 1e12}]] \
     offset_sigma_uv [apply $round [expr {[dict get $study $chosen sigma] * 1e6}]] \
-    charge_sigma_fc [apply $round [expr {$chargeSigma * 1e15}]] \
-    vio_a1_sigma_uv [apply $round [expr {$vioA1Sigma * 1e6}]] \
+    charge_sigma_fc [apply $round [expr {$chargeWorst * 1e15}]] \
+    vio_a1_sigma_uv [apply $round [expr {$vioWorst * 1e6}]] \
     noise_nv [apply $round [expr {[dict get $study $chosen noise] * 1e9}]] \
     lag_ns_worst [apply $round [expr {[dict get $study $chosen lag] * 1e9}]] \
     current_ua_worst [apply $round [expr {$worstCurrent * 1e6}]] \

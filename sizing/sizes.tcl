@@ -16,9 +16,9 @@ set sizes(pair_l) 2
 
 # Figures of the chosen sizes, for reference
 set sizes(cs_pf) 1.236
-set sizes(offset_sigma_uv) 34.37
-set sizes(charge_sigma_fc) 0.042
-set sizes(vio_a1_sigma_uv) 5.2
+set sizes(offset_sigma_uv) 35.98
+set sizes(charge_sigma_fc) 0.0441
+set sizes(vio_a1_sigma_uv) 4.701
 set sizes(noise_nv) 115.8
 set sizes(lag_ns_worst) 10.44
 set sizes(current_ua_worst) 75.78

@@ -281,6 +281,31 @@ test sizing-write-two-words {a size of two words stops} -body {
     sizing::writeSizes $sizesFile {"Array" {array {plain stacked}}}
 } -returnCodes error -result {size array is not one word: 'plain stacked'}
 
+# Known weaknesses of the derivations, kept as listed misses
+test sizing-cmrr-printed {the thesis's printed form 2/tan(pi f T/2) against the sequential integrator at 20 kHz} -body {
+    set figures [sizing::simulate test_cmrr_printed cmrr_sequential $typical params {freq 20e3}]
+    sizing::compare "printed form at 20 kHz (dB)" [derive::sequentialCmrr 20e3 500e-9 printed] \
+        [sizing::figure $figures cmrr_db] 0.5 db
+} -match glob -result *
+
+test sizing-lag-light-load {the hand lag model at ss with 1 pF on OUT, where the phase-1 mode through C1 is slow} -body {
+    set slow [dict get [sizing::corners $limits] ss]
+    set figures [sizing::simulate test_lag_op core_op $slow cells amret_gain_core]
+    set point {}
+    foreach name $derive::operatingFigures {
+        dict set point $name [sizing::figure $figures $name]
+    }
+    set unitCap [sizing::mimCapacitance [sizing::mimParameters high] 10 10]
+    set caps [dict create c1 [expr {12 * $unitCap}] c2 [expr {12 * $unitCap}] ct [expr {6 * $unitCap}] \
+        ch [expr {6 * $unitCap}] cf [expr {6 * $unitCap}]]
+    set computed [dict get [derive::lagDifference [dict merge $caps {load 1e-12 series 0}] $point \
+        {period 500e-9 track 238e-9 hold 259.5e-9 lead 2.5e-9 reset 246e-9}] dt]
+    set figures [sizing::simulate test_lag lag $slow params [dict merge $caps {cload 1e-12 rc2 1e-3 periods 12}] \
+        cells amret_gain_core]
+    set simulated [expr {[sizing::figure $figures dt_ns] * 1e-9}]
+    sizing::compare "lag at ss with 1 pF (dB)" [sizing::db [expr {1 / $computed}]] [sizing::db [expr {1 / $simulated}]] 2.0 db
+} -match glob -result *
+
 # The committed sizes are the ones that the script writes
 test sizing-sizes-current {sizing/sizes.tcl equals the committed file} -body {
     set path [file join $root sizing sizes.tcl]
