@@ -950,3 +950,33 @@ The generator was then reviewed apart from its design. The review started from t
      - This page and doc/clockgen.rst.
 
 The review found the rest sound. At the crossings that it ran on the extracted generator (ss at 1.62 V and 1.8 V, -40 C, tt at 1.62 V, -40 C, ff at 1.62 V and 1.98 V, 125 C) the gap is 6.45 to 15.40 ns, the lead of phi2e 7.43 to 17.83 ns and the current 9.6 to 14.5 uA. From any forced state of the latch, the families overlap only in the first 50 ns. CLK edges of 50 ns and 200 ns and glitches of 3 to 14 ns give extra pulses within one family and never an overlap. The crowbar current of the cells on slow ramps is 0.09 to 1.09 uA.
+
+Sizing script
+-------------
+
+The sizing script (doc/sizing.rst) keeps the plan's sizes: C1 and C2 of 12 units, Ct, Ch and Cf of 6, a plain array and the A1 and A3 pair as drawn. It departs from the plan in how it counts and in what it found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 45 33
+
+   * - Departure
+     - Reason
+     - Run that shows it
+   * - S3's opening charge is counted at weight 0, where the plan's table counts the a and c sides of S3 at half weight. Its closing residue keeps half weight, as row P7 asks.
+     - When S3 opens, S4 has opened on phi2e, so vi1 floats and keeps its charge, and S1 and S2 then reset a and c. The closing residue and the two opening charges add up to zero in every copy, so counting all three at half weight would cancel S3, and counting them as independent would overstate the sigma by 17 %.
+     - sizing/offset_sigma.sp, 40 copies at tt, 2026-12-24 (`make sizing`).
+   * - The DC gain takes Cvi1 + (A1 + 1) Cgd in place of Cvi1.
+     - vu1 steps by vi1's phase-1 level between the phases, so A1's gate-drain capacitance counts A1 + 1 times. With 6.1 fF this is about 1.04 pF, and A0 is 126.1 to 127.8 dB, about 6 dB under A2 (A1^2 + A1 + 1) Cs/(Cs + Cvi1).
+     - sizing/dc_gain.sp with 6 fF from vi1 to vu1, 81.059 dB by hand against 81.058 dB.
+   * - The lag difference is 7.9 to 10.4 ns, where row G2 gave 13.9 to 16.0 ns with ideal switches, and it comes from vu1's fall during phase 1, not from A2's output resistance.
+     - The plan's first estimate put C1/(gm2 beta2), about 12 ns, in the V1 path, but it drops out of the period mean of OUT. The bench behind G2 is not in the project, so the difference from G2 is not explained.
+     - sizing/lag.sp at the five corners, against the hand model within 1.64 dB.
+   * - A1's loop in phase 2 reads 42.0 ns at ss against the plan's 35 ns, and A2's loop in phase 1 reads 40.0 to 61.8 ns against 40 ns.
+     - A1 closed by Ct shares its slow mode with A3 through Cs and Ch. Neither budget has a row, and 0.3 % of A1's step is left when phi2e falls at ss.
+     - The hand model of `make sizing`. Its A1 figure of 30.2 ns at tt agrees with the 30.6 ns that the lag.sp waveform shows.
+   * - C1 steps by 4 units.
+     - Ct, Ch and Cf are half of C1, and the common-centroid array can centre one capacitor with an odd count at most. The stacked array with half the units fails on this.
+     - The array check that the script calls.
+
+The finite-gain error of figure 2.9 is exactly (1 + C1/C2)/(A (A + 1)), which the thesis writes as (1 + C1/C2)/A^2, 2 % high at A = 50. The sequential-sampling buffer reads 1/(2 sin(pi f T/2)), which stays within 0.03 dB of the derived 1/(2 tan(pi f T/2)) up to 100 kHz. The printed form 2/tan(pi f T/2) is 12.04 dB high, as row R2 found.

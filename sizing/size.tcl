@@ -397,6 +397,14 @@ if {$chosen eq ""} {
 }
 sizing::say [format "  supply current up to %.1f uA with the clock generator (budget %.0f uA)" \
     [expr {$worstCurrent * 1e6}] [expr {[dict get $budget current] * 1e6}]]
+foreach {loop label} {a1_loop "A1 loop in phase 2" a2_loop "A2 loop in phase 1 with 5 pF"} {
+    set worst 0.0
+    foreach name [dict keys $corners] {
+        set worst [expr {max($worst, [dict get $operating $name $loop])}]
+    }
+    sizing::say [format "  %s up to %.1f ns (budget %.0f ns, no row)" $label [expr {$worst * 1e9}] \
+        [expr {[dict get $budget $loop] * 1e9}]]
+}
 sizing::say "  chosen: $chosen"
 
 # Sizes for the layouts

@@ -26,7 +26,9 @@ make          # builds every layout, GDS and netlist from source into build/
 make test     # runs the own tests, then signoff run signoff/amret.toml
 ```
 
-`make test` also runs `make check-layout`, the layout check of guard rings, dummy capacitors and dummy switches (doc/layout_check.rst), and prints signoff/pending at its end. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make check` runs the own tests alone, `make clean` removes build/, and `make amret_tgate_s` builds one cell.
+`make` first runs `make sizing`, the sizing script (doc/sizing.rst), which takes about 2.5 minutes of CPU and rewrites sizing/sizes.tcl only when a size changes. The layouts read the array's unit counts and the input pair's finger size from it.
+
+`make test` also runs `make check-layout`, the layout check of guard rings, dummy capacitors and dummy switches (doc/layout_check.rst), and prints signoff/pending at its end. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make check` runs the own tests alone, `make cells` draws every layout without sizing first, `make clean` removes build/, and `make amret_tgate_s` builds one cell.
 
 ## Using the generators
 
@@ -120,7 +122,7 @@ An unknown cell, a cell of another library, a pin without a net or given twice, 
 | amret_tgate_u | the same gate with dummies on both sides and each main device as two fingers of 0.42/0.15 um and 0.84/0.15 um, for S3 |
 | amret_guard_p | an nfet of 2/0.5 um in a substrate ring |
 | amret_guard_n | a pfet of 2/0.5 um in a well ring |
-| amret_capcc_opamp | the op-amp's C1 and C2 (12 units each), Ct, Ch and Cf (6 units each) on a 6 x 7 core in an 8 x 9 ring of dummies |
+| amret_capcc_opamp | the op-amp's C1 and C2 (12 units each), Ct, Ch and Cf (6 units each) on a 6 x 7 core in an 8 x 9 ring of dummies, as sizing/sizes.tcl sets them |
 | amret_capcc_pair | two capacitors of 4 units on a 2 x 4 core in a 4 x 6 ring |
 | amret_pair_a1 | the input pair of A1 and A3, 4 fingers of 6/2 um each, ABBA |
 | amret_mirror_n | the NMOS bias mirror, IBIAS diode and a 1:2 output, fingers of 2/4 um |
@@ -145,6 +147,7 @@ Studies that gate nothing run outside CI from signoff/studies.toml, which includ
 | doc/gain_core.rst | the rows, pairs and mirrors, the gain stages and their bias, and their extracted figures |
 | doc/layout_check.rst | the layout check, what it reads and what it reports |
 | doc/clockgen.rst | the clock generator, its layout, its bench and its figures with the input network |
+| doc/sizing.rst | the sizing script, its comparisons with ngspice, and the sizes and budgets that it sets |
 | doc/design_review.rst | the project's review table of the architecture, and the changes to the plan |
 
 ## Tests
