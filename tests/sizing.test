@@ -58,6 +58,20 @@ foreach {name computed simulated kind bar outcome} {
     db-swapped-past 30.06 30.57 db 0.5 error
     lag-inside 71.9 70.0 db 2.0 ok
     lag-past 72.1 70.0 db 2.0 error
+    lag-swapped-inside 70.0 71.9 db 2.0 ok
+    lag-swapped-past 70.0 72.1 db 2.0 error
+    finite-inside 1.049e-3 1.0e-3 relative 0.05 ok
+    finite-past 1.051e-3 1.0e-3 relative 0.05 error
+    finite-swapped-inside 1.0e-3 1.0515e-3 relative 0.05 ok
+    finite-swapped-past 1.0e-3 1.0530e-3 relative 0.05 error
+    gain-inside 82.19 82.0 db 0.2 ok
+    gain-past 82.21 82.0 db 0.2 error
+    gain-swapped-inside 82.0 82.19 db 0.2 ok
+    gain-swapped-past 82.0 82.21 db 0.2 error
+    offset-inside 44.9e-6 36.0e-6 relative 0.25 ok
+    offset-past 45.1e-6 36.0e-6 relative 0.25 error
+    offset-swapped-inside 36.0e-6 47.9e-6 relative 0.25 ok
+    offset-swapped-past 36.0e-6 48.1e-6 relative 0.25 error
 } {
     test sizing-compare-$name "comparison $name" -body {
         if {[catch {sizing::compare $name $computed $simulated $bar $kind} message]} {
