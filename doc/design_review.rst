@@ -980,3 +980,43 @@ The sizing script (doc/sizing.rst) keeps the plan's sizes: C1 and C2 of 12 units
      - The array check that the script calls.
 
 The finite-gain error of figure 2.9 is exactly (1 + C1/C2)/(A (A + 1)), which the thesis writes as (1 + C1/C2)/A^2, 2 % high at A = 50. The sequential-sampling buffer reads 1/(2 sin(pi f T/2)), which stays within 0.03 dB of the derived 1/(2 tan(pi f T/2)) up to 100 kHz. The printed form 2/tan(pi f T/2) is 12.04 dB high, as row R2 found.
+
+The script and these departures were then reviewed apart from their design. The review started from the requirements, the architecture and its review, and read doc/sizing.rst, this section, the script, its decks and tests. It ran the tests, a VCVS buffer with a known charge added at one node and moment at a time, copies of lag.sp with slower switches, and probes of the comparison and noise procedures, in a folder outside the project on 2026-12-24. It did not run the lag with the extracted gates or at the crossings, any noise simulation, or a floorplan. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 9 28 23
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Z1
+     - The 16 ns lag budget passed only because lag.sp used switches of 1 kOhm. With S1 to S3 at the gate's on-resistance at vdd/2 (12.1 / 17.8 / 4.7 / 13.0 / 7.8 kOhm at tt / ss / ff / fs / sf) the lag read 14.1 / 25.9 / 9.9 / 14.7 / 11.5 ns, and 75.8 dB at ss.
+     - Serious
+     - The script runs lag.sp with the drawn gates at every corner (14.18 / 27.45 / 9.86 / 14.47 / 11.24 ns) and lists the miss at ss. The 70 dB row keeps 5.3 dB there before extraction. The switch study of step 6 owns the fix, through the on-resistance of S1 and S2 or the length of phi1s.
+     - The listed miss of `make sizing`. Not built yet: the switch study (step 6).
+   * - Z2
+     - The lag comparison took the magnitude of both figures in dB, so a hand dt of +10.44 ns against -10.44 ns from ngspice agreed.
+     - Moderate
+     - A hand dt of the other sign stops the script, and a test runs lag.sp with 4 kOhm in series with C2, which must move the lag by -R C2 within 3 % from a positive lag.
+     - sizing-lag-deck-resistor in tests/sizing.test, and the sign check in sizing/size.tcl.
+   * - Z3
+     - The kT/C noise took 8 kT/C, the charge kT (C1 + C2) reaching vi1 whole, although half of each reaches vi1. The input-referred figure is kT/C1 + kT/C2, 57.9 nV/rtHz and not 115.8 nV/rtHz.
+     - Minor
+     - Corrected, and the page says that the figure leaves out A1's white noise and the kT/C on vi1 and t, and that no run compares it.
+     - sizing-derive-noise and sizing-derive-noise-unequal.
+   * - Z4
+     - The supply current was printed against its 85 uA budget but an overrun did not stop the script.
+     - Minor
+     - An overrun stops it.
+     - sizing/size.tcl. No planted case, because the current does not depend on anything that the script chooses.
+   * - Z5
+     - The switch-set run of the offset sigma loads vi1 with 253 fF to ground and leaves out the Miller capacitance of about 1.04 pF, and t sees Ct to ground. The page also gave the zero sum of S3's three charges as evidence for weight 0, which is charge conservation only.
+     - Minor
+     - The weights are now backed by the review's injection run (doc/sizing.rst, Offset). The split of S6's and S4's main channels changes little, and the larger of the hand and the 40-sample sigma is used.
+     - Listed here. Not built yet: the offset over 40 samples of the whole op-amp (step 7).
+
+The review found the rest sound. The Miller term Cvi1 + (A1 + 1) Cgd is right and the VCVS check can tell (A1 + 1) from 1 (0.75 dB against its 0.2 dB tolerance). C1 of 8 units fails even the 200 uV row (211 uV), and C1 of 12 units holds 188 uV with the 40-sample sigma at its 95 % upper bound, under the row but over the 170 uV budget. The four seeds of the pair runs give different samples, the cell areas match the built layouts, and a missing, garbled, NaN or twice-printed figure, an ngspice error, an aborted run and an unsettled lag each stop the script. It also noted that the stacked array misses the lag budget at ss only, and that the sequential-sampling CMRR is not yet compared with the patched op-amp at 1 kHz, which belongs to step 8. Both are now written in doc/sizing.rst.
+

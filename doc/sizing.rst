@@ -12,7 +12,7 @@ The script reads the corners from signoff/amret.limits.toml and the MIM capacita
 Sizes
 -----
 
-The figures below are from `make sizing`, run on 2026-12-24, which took 151 s of CPU on one thread.
+The figures below are from `make sizing`, run on 2026-12-24, which took 278 s on one thread.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The figures below are from `make sizing`, run on 2026-12-24, which took 151 s of
      - see Plain or stacked array
    * - A1 and A3 input devices
      - 4 fingers of 6 um / 2 um each
-     - Vio/A1 and the lag difference, both met as drawn
+     - Vio/A1, and the lag difference with charge-free switches, both met as drawn
 
 Comparisons
 -----------
@@ -141,7 +141,7 @@ The offset of the op-amp is the charge that the switches leave each period, over
 
 3. Vio is sqrt(2) times the input-referred sum of the pair fingers' threshold sigma (over 4 fingers) and the load fingers' (over 8, through the gm ratio of 8 load fingers to 4 input fingers). It is 0.798 mV by hand, and Vio/A1 is 4.70 uV against 3.79 uV over 40 schematic cores.
 
-S3's opening charge is counted at 0, although the plan's table counts the a and c sides of S3 at half weight. When S3 opens, S4 is already open, so vi1 floats and keeps its charge, and S1 and S2 then reset a and c. In every copy of the 40-sample run the closing residue and the two opening charges add up to zero, so counting all three at half weight would cancel S3 altogether. Counting the opening as independent in quadrature would overstate the sigma by 17 %.
+S3's opening charge is counted at 0, although the plan's table counts the a and c sides of S3 at half weight. When S3 opens, S4 is already open, so vi1 floats and keeps its charge, and S1 and S2 then reset a and c. A review run of the VCVS buffer of sizing/dc_gain.sp with gains of 200, with a charge added at one node and moment at a time, read these weights at OUT: -0.509 on a after S1 opens, +0.500 on c after S2 opens, +0.500 on a during phase 2 (S3's closing residue), 0.000 on a or c just after S3 opens, and 1.006 on vi1 after S6 opens. The t side of S4 read -0.005 there, because a VCVS A1 takes the charge back through Ch while S7 is still closed. A real A1 cannot follow within the 5 ns lead of phi2e, so that side keeps its full weight by reasoning, and it depends on A1's speed. In the switch-set run the closing residue and the two opening charges of S3 add up to zero in every copy, which is charge conservation on a and c, so the opening cannot be counted at half weight beside the residue.
 
 The larger of the hand and the 40-sample figure is used. With a systematic allowance of 50 uV, the smallest array that holds the budget of 170 uV for the mean plus 3 sigma is C1 of 12 units:
 
@@ -276,9 +276,35 @@ The C1/(gm2 beta2) term of the plan's first estimate, which put A2's closed-loop
      - 48.5
      - 48.4
 
-The budget is held to the larger of the two dt figures. The A1 loop time constant in phase 2 is the slow mode that A1 shares with A3 through Cs and Ch. It is 42.0 ns at ss, against the plan's 35 ns, and the A2 loop exceeds its 40 ns everywhere except ff. Neither has a row. They leave e^(-246/42) = 0.3 % of A1's step unsettled when phi2e falls at ss, and about 2 % of A2's when phi1s falls.
+The budget is held to the larger of the two dt figures, and a hand dt of the other sign than ngspice's stops the script, because the dB comparison cannot see it.
 
-These levers were tried on copies of lag.sp outside the project on 2026-12-24 (dt at tt / ss / ff / fs / sf, ns). None is needed with the plan's sizes, and the script does not run them:
+With the drawn gates in place of the charge-free switches, the on-resistance of S1 and S2 no longer cancels between the two paths, because C1 settles into vi1 and C2 into A3, and what is left unsettled when phi1s falls reads as lag. The script runs lag.sp with the switch cells of the switch table (sizing/switches_gates.inc) at every corner. These runs drive the common mode at 10 kHz, because the gates' edges leave a few uV of scatter between periods, which read up to 2.5 ns apart at 1 kHz and 0.41 ns at 10 kHz, while the lag is the same:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+   * - dt with the drawn gates (ns)
+     - 14.18
+     - 27.45
+     - 9.86
+     - 14.47
+     - 11.24
+   * - As CMRR at 1 kHz (dB)
+     - 81.0
+     - 75.3
+     - 84.2
+     - 80.8
+     - 83.0
+
+At ss this misses the 16 ns budget, though it keeps 5.3 dB on the 70 dB row before extraction, the level term and the crossings. The script lists the miss and does not stop, because the gates are chosen by the switch study of step 6, whose levers are the on-resistance of S1 and S2 and the length of phi1s. The hand model has no term for this settling. The A1 loop time constant in phase 2 is the slow mode that A1 shares with A3 through Cs and Ch. It is 42.0 ns at ss, against the plan's 35 ns, and the A2 loop exceeds its 40 ns everywhere except ff. Neither has a row. They leave e^(-246/42) = 0.3 % of A1's step unsettled when phi2e falls at ss, and about 2 % of A2's when phi1s falls.
+
+These levers were tried with charge-free switches on copies of lag.sp outside the project on 2026-12-24 (dt at tt / ss / ff / fs / sf, ns). None is needed there, and the script does not run them:
 
 .. list-table::
    :header-rows: 1
@@ -319,30 +345,42 @@ A cap_mim_m3_2 unit stacked over each cap_mim_m3_1 unit doubles the capacitance 
    * - plain, C1 of 12 units
      - 1.236
      - 107.9
-     - 115.8
+     - 57.9
      - 10.4
      - 15,017
      - chosen
    * - stacked, the same units
      - 2.473
      - 55.3
-     - 81.9
+     - 40.9
      - 36.3
      - 15,017
-     - misses the 16 ns lag budget, because every term of dt grows with the capacitors
+     - misses the 16 ns lag budget at ss, and reads 14.7 to 14.8 ns at tt, fs and sf
    * - stacked, half the units
      - 1.236
      - 107.9
-     - 115.8
+     - 57.9
      - 10.4
      -
      - cannot be drawn, because Ct, Ch and Cf of 3 units each all have odd counts
 
-The kT/C figure is the noise of C1 and C2 sampled once a period and held, 8 kT/C for C1 = C2 = C, as a one-sided density of 2 v^2 T. The stacked array with the same units would meet the noise stretch row of 100 nV/rtHz on kT/C alone, at the cost of the lag budget and the stages' settling. The stacked runs of lag.sp take 24 periods, because the doubled capacitors settle more slowly. Cells is the sum of the array, the gain core, the clock generator and the seven gates, 15,017 um2 against the budget of 17,500 um2, which leaves 2,483 um2 for routing.
+The kT/C figure is the noise that S1 and S2 leave on C1 and C2, kT/C1 + kT/C2 at the input, sampled once a period and held, as a one-sided density of 2 v^2 T. It leaves out A1's white noise and the kT/C frozen on vi1 by S6 and on t by S4 and S5, which count at full weight, so it is not the noise of the op-amp, and no run compares it. The stacked runs of lag.sp take 24 periods, because the doubled capacitors settle more slowly. Cells is the sum of the array, the gain core, the clock generator and the seven gates, 15,017 um2 against the budget of 17,500 um2, which leaves 2,483 um2 for routing.
 
-The supply current is 75.8 uA at worst (ff), the gain core's 61.8 uA with the clock generator's 14.0 uA from the clockgen bench, against the budget of 85 uA.
+The supply current is 75.8 uA at worst (ff), the gain core's 61.8 uA from the operating point with the clock generator's 14.0 uA from the clockgen bench, against the budget of 85 uA. A current over the budget stops the script.
+
+Not compared with ngspice
+-------------------------
+
+These figures are computed and written, but no run of the script compares them:
+
+* A0 at each corner, whose formula is compared on VCVS stages only, with and without the Miller term.
+* The loop time constants. The A1 figure of 30.2 ns at tt agrees with the 30.6 ns that a fit to the vi1 waveform of lag.sp gave in a study on 2026-12-24, outside the script.
+* The kT/C noise.
+* The supply current, which is the operating point's figure plus the clock generator's.
+
+The comparison of the sequential-sampling CMRR with the patched op-amp at 1 kHz belongs to the sequential_sampling fault (step 8 of the order of work) and is not built yet.
 
 Tests
 -----
 
-tests/sizing.test holds the procedures of sizing/sizing.tcl and sizing/derivations.tcl to hand figures: the MIM unit at nominal and high capacitance, the shared charge, both finite-gain errors, both CMRR forms at 1, 20 and 100 kHz, the DC gain with and without Cvi1, the Miller term, the kT/C noise, and the lag model's resistor term. Each tolerance has a case just inside and just past it in both orders, and a missing, garbled or twice-printed figure, an ngspice error, a deck without figures, a missing deck, cell or kit process, and garbled corners or capacitor parameters each stop with an error. The last test fails when sizing/sizes.tcl differs from the committed file or git cannot tell.
+tests/sizing.test runs lag.sp at tt with 4 kOhm in series with C2 and requires the lag to move by -R C2 within 3 % with the right sign. It also holds the procedures of sizing/sizing.tcl and sizing/derivations.tcl to hand figures: the MIM unit at nominal and high capacitance, the shared charge, both finite-gain errors, both CMRR forms at 1, 20 and 100 kHz, the DC gain with and without Cvi1, the Miller term, the kT/C noise with equal and unequal capacitors in both orders, and the lag model's resistor term. Each tolerance has a case just inside and just past it in both orders, and a missing, garbled or twice-printed figure, an ngspice error, a deck without figures, a missing deck, cell or kit process, and garbled corners or capacitor parameters each stop with an error. The last test fails when sizing/sizes.tcl differs from the committed file or git cannot tell.

@@ -58,14 +58,14 @@ proc derive::inputCapacitance {ground gateDrain a1} {
 
 # kT/C noise of C1 and C2 referred to the input
 #
-# The a and c nodes carry kT/C1 and kT/C2 when S1 and S2 open, which is
-# a charge of variance kT (C1 + C2) that Cs turns into an input error.
-# Held once per period, it is white up to fs/2 with a one-sided density
-# of 2 v^2/fs. The result is {rms density}.
+# S1 and S2 leave kT/C1 on a and kT/C2 on c when they open, and half of
+# each charge reaches vi1, so the input error is the difference of the two
+# samples, of variance kT/C1 + kT/C2. Held once per period, it is white
+# up to fs/2 with a one-sided density of 2 v^2/fs. The result is
+# {rms density}.
 proc derive::sampledNoise {c1 c2 temperature period} {
     variable boltzmann
-    set cs [series $c1 $c2]
-    set variance [expr {$boltzmann * ($temperature + 273.15) * ($c1 + $c2) / ($cs * $cs)}]
+    set variance [expr {$boltzmann * ($temperature + 273.15) * (1.0 / $c1 + 1.0 / $c2)}]
     return [list [expr {sqrt($variance)}] [expr {sqrt(2.0 * $variance * $period)}]]
 }
 

@@ -292,9 +292,14 @@ foreach name [dict keys $corners] {
     set caps [dict merge [dict filter $capacitors key c1 c2 ct ch cf] {load 5e-12 series 0}]
     set terms [derive::lagDifference $caps $point $edges]
     set computed [dict get $terms dt]
-    set parameters [dict merge [dict filter $capacitors key c1 c2 ct ch cf] {cload 5e-12 rc2 1e-3 periods 12}]
-    set figures [sizing::simulate lag_$name lag [dict get $corners $name] params $parameters cells amret_gain_core]
+    set parameters [dict merge [dict filter $capacitors key c1 c2 ct ch cf] {cload 5e-12 rc2 1e-3 periods 12 settle 0.1 frequency 1e3}]
+    set figures [sizing::simulate lag_$name lag [dict get $corners $name] params $parameters cells amret_gain_core \
+        includes sizing/switches_ideal.inc]
     set simulated [expr {[sizing::figure $figures dt_ns lag_$name] * 1e-9}]
+    if {$computed * $simulated <= 0} {
+        error [format "the lag at %s has the sign %+.2f ns by hand and %+.2f ns from ngspice" $name \
+            [expr {$computed * 1e9}] [expr {$simulated * 1e9}]]
+    }
     set computedDb [sizing::db [expr {1.0 / (2 * $derive::pi * 1e3 * abs($computed))}]]
     set simulatedDb [sizing::db [expr {1.0 / (2 * $derive::pi * 1e3 * abs($simulated))}]]
     set result(lag_$name) [list $computed $simulated [sizing::compare \
@@ -310,6 +315,30 @@ foreach name [dict keys $corners] {
     sizing::say [format "  %s: A1 loop %.1f ns, A3 loop %.1f ns, A2 loop %.1f ns" $name \
         [expr {[dict get $operating $name a1_loop] * 1e9}] [expr {[dict get $operating $name a3_loop] * 1e9}] \
         [expr {[dict get $operating $name a2_loop] * 1e9}]]
+}
+
+# Lag with the drawn gates
+#
+# The on-resistance of S1 and S2 does not cancel between the paths, because
+# C1 settles into vi1 and C2 into A3, so the gates add lag. The gates are
+# chosen by the switch study of step 6, so a miss here is listed and does
+# not stop the script. The common mode runs at 10 kHz, because the gates'
+# edges leave a few uV of scatter between periods, which read up to 2.5 ns
+# apart at 1 kHz and 0.41 ns at 10 kHz, while the lag is the same.
+sizing::say "== lag difference with the drawn gates"
+foreach name [dict keys $corners] {
+    set parameters [dict merge [dict filter [values $mim $name $units 1] key c1 c2 ct ch cf] \
+        {cload 5e-12 rc2 1e-3 periods 12 settle 0.6 frequency 10e3}]
+    set figures [sizing::simulate lag_gates_$name lag [dict get $corners $name] params $parameters \
+        cells {amret_gain_core amret_tgate_a amret_tgate_s amret_tgate_u amret_tgate_n} includes sizing/switches_gates.inc]
+    set lag [expr {[sizing::figure $figures dt_ns lag_gates_$name] * 1e-9}]
+    dict set operating $name lag_gates $lag
+    sizing::say [format "  %s: %.2f ns, %.1f dB as CMRR at 1 kHz" $name [expr {$lag * 1e9}] \
+        [sizing::db [expr {1.0 / (2 * $derive::pi * 1e3 * abs($lag))}]]]
+    if {abs($lag) > [dict get $budget lag]} {
+        lappend sizing::misses [format "lag with the drawn gates at %s: %.2f ns against the %.0f ns budget, for the switch study of step 6" \
+            $name [expr {$lag * 1e9}] [expr {[dict get $budget lag] * 1e9}]]
+    }
 }
 
 # Budgets of the plain array and of a stacked one
@@ -344,6 +373,10 @@ foreach name [dict keys $corners] {
     set current [expr {[dict get $operating $name idd_ua] * 1e-6 + $clockCurrent}]
     set worstCurrent [expr {max($worstCurrent, $current)}]
 }
+set worstGateLag 0.0
+foreach name [dict keys $corners] {
+    set worstGateLag [expr {max($worstGateLag, abs([dict get $operating $name lag_gates]))}]
+}
 set worstLag 0.0
 foreach name [dict keys $corners] {
     set worstLag [expr {max($worstLag, abs([dict get $operating $name lag]), abs([dict get $operating $name lag_simulated]))}]
@@ -367,9 +400,9 @@ foreach {option optionUnits stack} $options {
         set lag 0.0
         foreach name [dict keys $corners] {
             set parameters [dict merge [dict filter [values $mim $name $optionUnits $stack] key c1 c2 ct ch cf] \
-                {cload 5e-12 rc2 1e-3 periods 24}]
+                {cload 5e-12 rc2 1e-3 periods 24 settle 0.1 frequency 1e3}]
             set figures [sizing::simulate lag_${option}_$name lag [dict get $corners $name] \
-                params $parameters cells amret_gain_core]
+                params $parameters cells amret_gain_core includes sizing/switches_ideal.inc]
             set lag [expr {max($lag, abs([sizing::figure $figures dt_ns lag_${option}_$name]) * 1e-9)}]
         }
     }
@@ -397,6 +430,10 @@ if {$chosen eq ""} {
 }
 sizing::say [format "  supply current up to %.1f uA with the clock generator (budget %.0f uA)" \
     [expr {$worstCurrent * 1e6}] [expr {[dict get $budget current] * 1e6}]]
+if {$worstCurrent > [dict get $budget current]} {
+    error [format "the supply current reaches %.1f uA, over the %.0f uA budget" \
+        [expr {$worstCurrent * 1e6}] [expr {[dict get $budget current] * 1e6}]]
+}
 foreach {loop label} {a1_loop "A1 loop in phase 2" a2_loop "A2 loop in phase 1 with 5 pF"} {
     set worst 0.0
     foreach name [dict keys $corners] {
@@ -406,6 +443,9 @@ foreach {loop label} {a1_loop "A1 loop in phase 2" a2_loop "A2 loop in phase 1 w
         [expr {[dict get $budget $loop] * 1e9}]]
 }
 sizing::say "  chosen: $chosen"
+sizing::say [format "  A1 and A3 kept at %d um / %d um fingers: Vio/A1 sigma %.2f uV (budget %.0f uV), lag up to %.1f ns (budget %.0f ns)" \
+    $pairWidth $pairLength [expr {$vioWorst * 1e6}] [expr {[dict get $budget vio_a1] * 1e6}] \
+    [expr {$worstLag * 1e9}] [expr {[dict get $budget lag] * 1e9}]]
 
 # Sizes for the layouts
 set round {value {format %.4g $value}}
@@ -414,8 +454,9 @@ set figureTable [list \
     offset_sigma_uv [apply $round [expr {[dict get $study $chosen sigma] * 1e6}]] \
     charge_sigma_fc [apply $round [expr {$chargeWorst * 1e15}]] \
     vio_a1_sigma_uv [apply $round [expr {$vioWorst * 1e6}]] \
-    noise_nv [apply $round [expr {[dict get $study $chosen noise] * 1e9}]] \
+    ktc_noise_nv [apply $round [expr {[dict get $study $chosen noise] * 1e9}]] \
     lag_ns_worst [apply $round [expr {[dict get $study $chosen lag] * 1e9}]] \
+    lag_gates_ns_worst [apply $round [expr {$worstGateLag * 1e9}]] \
     current_ua_worst [apply $round [expr {$worstCurrent * 1e6}]] \
     cell_area_um2 [apply $round [dict get $study $chosen area]]]
 foreach name [dict keys $corners] {

@@ -19,8 +19,9 @@ set sizes(cs_pf) 1.236
 set sizes(offset_sigma_uv) 35.98
 set sizes(charge_sigma_fc) 0.0441
 set sizes(vio_a1_sigma_uv) 4.701
-set sizes(noise_nv) 115.8
+set sizes(ktc_noise_nv) 57.9
 set sizes(lag_ns_worst) 10.44
+set sizes(lag_gates_ns_worst) 27.45
 set sizes(current_ua_worst) 75.78
 set sizes(cell_area_um2) 1.502e+04
 set sizes(a0_db_tt) 127.6

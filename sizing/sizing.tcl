@@ -85,7 +85,7 @@ proc sizing::corners {path} {
 }
 
 # Write the model and parameter lines of one run
-proc sizing::header {corner mismatch seed params cells} {
+proc sizing::header {corner mismatch seed params cells {includes {}}} {
     variable kit
     variable root
     set process [dict get $corner process]
@@ -118,6 +118,13 @@ proc sizing::header {corner mismatch seed params cells} {
         set path [file join $root cells $cell.spice]
         if {![file exists $path]} {
             error "no netlist cells/$cell.spice"
+        }
+        append text ".include $path\n"
+    }
+    foreach include $includes {
+        set path [file join $root $include]
+        if {![file exists $path]} {
+            error "no file $include to include"
         }
         append text ".include $path\n"
     }
@@ -163,7 +170,7 @@ proc sizing::figure {figures name {run ""}} {
 proc sizing::simulate {run deck corner args} {
     variable root
     variable runRoot
-    set options [dict merge [list mismatch 0 seed 1 params {} cells {} \
+    set options [dict merge [list mismatch 0 seed 1 params {} cells {} includes {} \
         source [file join $root sizing $deck.sp]] $args]
     set folder [file join $runRoot $run]
     file delete -force $folder
@@ -175,7 +182,7 @@ proc sizing::simulate {run deck corner args} {
     file copy $source [file join $folder deck.sp]
     set handle [open [file join $folder header.spice] w]
     puts -nonewline $handle [header $corner [dict get $options mismatch] [dict get $options seed] \
-        [dict get $options params] [dict get $options cells]]
+        [dict get $options params] [dict get $options cells] [dict get $options includes]]
     close $handle
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1"

@@ -195,10 +195,16 @@ test sizing-derive-dc-gain {30 (400 + 20 + 1) is 82.03 dB, and Cvi1 = Cs takes 6
         [format %.2f [sizing::db [derive::dcGain 20 30 1.24e-12 1.24e-12]]]
 } -result {82.03 76.01}
 
-test sizing-derive-noise {8 kT/C of 2.47 pF at 27 C is 115.85 uV, 115.85 nV/rtHz at 2 MHz} -body {
+test sizing-derive-noise {2 kT/C of 2.47 pF at 27 C is 57.93 uV, 57.93 nV/rtHz held at 2 MHz} -body {
     lassign [derive::sampledNoise 2.47e-12 2.47e-12 27 500e-9] rms density
     list [format %.2f [expr {$rms * 1e6}]] [format %.2f [expr {$density * 1e9}]]
-} -result {115.85 115.85}
+} -result {57.93 57.93}
+
+test sizing-derive-noise-unequal {kT/C1 + kT/C2 with 1 pF and 3 pF, in both orders} -body {
+    set one [lindex [derive::sampledNoise 1e-12 3e-12 27 500e-9] 0]
+    set other [lindex [derive::sampledNoise 3e-12 1e-12 27 500e-9] 0]
+    list [format %.3f [expr {$one * 1e6}]] [format %.3f [expr {$other * 1e6}]]
+} -result [lrepeat 2 [format %.3f [expr {sqrt(1.380649e-23 * 300.15 * (1 / 1e-12 + 1 / 3e-12)) * 1e6}]]]
 
 # ngspice runs through the script's own procedure
 set typical [dict get [sizing::corners $limits] tt]
@@ -295,6 +301,25 @@ test sizing-write-two-words {a size of two words stops} -body {
     sizing::writeSizes $sizesFile {"Array" {array {plain stacked}}}
 } -returnCodes error -result {size array is not one word: 'plain stacked'}
 
+# Lag deck against a known lag
+#
+# A resistor in series with C2 delays the V2 path by R C2, so the deck must
+# read a lag smaller by that much, with its sign.
+test sizing-lag-deck-resistor {4 kOhm in series with C2 moves the lag by -R C2 within 3 %} -body {
+    set unitCap [sizing::mimCapacitance [sizing::mimParameters nom] 10 10]
+    set caps [dict create c1 [expr {12 * $unitCap}] c2 [expr {12 * $unitCap}] ct [expr {6 * $unitCap}] \
+        ch [expr {6 * $unitCap}] cf [expr {6 * $unitCap}] cload 5e-12 periods 12 settle 0.1 frequency 1e3]
+    set lags {}
+    foreach resistor {1e-3 4000} {
+        set figures [sizing::simulate test_lag_$resistor lag $typical params [dict merge $caps [list rc2 $resistor]] \
+            cells amret_gain_core includes sizing/switches_ideal.inc]
+        lappend lags [expr {[sizing::figure $figures dt_ns] * 1e-9}]
+    }
+    set expected [expr {-4000 * [dict get $caps c2]}]
+    set moved [expr {[lindex $lags 1] - [lindex $lags 0]}]
+    list [expr {[lindex $lags 0] > 0}] [expr {abs($moved - $expected) <= 0.03 * abs($expected)}]
+} -result {1 1}
+
 # Known weaknesses of the derivations, kept as listed misses
 test sizing-cmrr-printed {the thesis's printed form 2/tan(pi f T/2) against the sequential integrator at 20 kHz} -body {
     set figures [sizing::simulate test_cmrr_printed cmrr_sequential $typical params {freq 20e3}]
@@ -314,8 +339,8 @@ test sizing-lag-light-load {the hand lag model at ss with 1 pF on OUT, where the
         ch [expr {6 * $unitCap}] cf [expr {6 * $unitCap}]]
     set computed [dict get [derive::lagDifference [dict merge $caps {load 1e-12 series 0}] $point \
         {period 500e-9 track 238e-9 hold 259.5e-9 lead 2.5e-9 reset 246e-9}] dt]
-    set figures [sizing::simulate test_lag lag $slow params [dict merge $caps {cload 1e-12 rc2 1e-3 periods 12}] \
-        cells amret_gain_core]
+    set figures [sizing::simulate test_lag lag $slow params [dict merge $caps {cload 1e-12 rc2 1e-3 periods 12 settle 0.1 frequency 1e3}] \
+        cells amret_gain_core includes sizing/switches_ideal.inc]
     set simulated [expr {[sizing::figure $figures dt_ns] * 1e-9}]
     sizing::compare "lag at ss with 1 pF (dB)" [sizing::db [expr {1 / $computed}]] [sizing::db [expr {1 / $simulated}]] 2.0 db
 } -match glob -result *

@@ -26,7 +26,7 @@ make          # builds every layout, GDS and netlist from source into build/
 make test     # runs the own tests, then signoff run signoff/amret.toml
 ```
 
-`make` first runs `make sizing`, the sizing script (doc/sizing.rst), which takes about 2.5 minutes of CPU and rewrites sizing/sizes.tcl only when a size changes. The layouts read the array's unit counts and the input pair's finger size from it.
+`make` first runs `make sizing`, the sizing script (doc/sizing.rst), which takes about 5 minutes of CPU and rewrites sizing/sizes.tcl only when a size changes. The layouts read the array's unit counts and the input pair's finger size from it.
 
 `make test` also runs `make check-layout`, the layout check of guard rings, dummy capacitors and dummy switches (doc/layout_check.rst), and prints signoff/pending at its end. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make check` runs the own tests alone, `make cells` draws every layout without sizing first, `make clean` removes build/, and `make amret_tgate_s` builds one cell.
 
