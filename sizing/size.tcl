@@ -38,9 +38,8 @@ set clockCurrent 14.0e-6
 set pairWidth 6
 set pairLength 2
 set budget {offset 170e-6 systematic 50e-6 vio_a1 10e-6 lag 16e-9 current 85e-6 area 17500
-    noise 100e-9 a1_loop 35e-9 a2_loop 40e-9}
+    a1_loop 35e-9 a2_loop 40e-9}
 set tolerance {charge 0.02 finite 0.05 dc_gain 0.2 cmrr 0.5 offset 0.25 lag 2.0}
-set boltzmann 1.380649e-23
 
 sizing::say "== sizing of the CDS op-amp"
 
@@ -62,8 +61,7 @@ set shareC2 [sizing::mimCapacitance $parameters [dict get $share c2_w] [dict get
 set shareComputed [derive::sharedCharge $shareC1 $shareC2 [dict get $share v1] [dict get $share v2]]
 set figures [sizing::simulate charge_share charge_share $typical params $share cells amret_tgate_s]
 set shareSimulated [expr {[sizing::figure $figures shared_fc charge_share] * 1e-15}]
-set result(charge) [list $shareComputed $shareSimulated \
-    [sizing::compare "shared charge (C)" $shareComputed $shareSimulated [dict get $tolerance charge]]]
+sizing::compare "shared charge (C)" $shareComputed $shareSimulated [dict get $tolerance charge]
 
 # Finite-gain errors (sections 2.2.1 and 2.2.2)
 sizing::say "== finite-gain error of the amplifiers of figures 2.7 and 2.9"
@@ -74,8 +72,7 @@ foreach gain {50 200} {
     foreach {form order figure} {plain 1 error_plain hold 2 error_hold} {
         set computed [derive::finiteGainError $ratio $gain $order]
         set simulated [sizing::figure $figures $figure finite_gain_$gain]
-        set result(finite_${form}_$gain) [list $computed $simulated \
-            [sizing::compare "finite-gain error, $form, A = $gain" $computed $simulated [dict get $tolerance finite]]]
+        sizing::compare "finite-gain error, $form, A = $gain" $computed $simulated [dict get $tolerance finite]
     }
 }
 
@@ -84,19 +81,18 @@ sizing::say "== CMRR of sequential sampling"
 foreach frequency {1e3 20e3 100e3} {
     set derived [derive::sequentialCmrr $frequency $period derived]
     set printed [derive::sequentialCmrr $frequency $period printed]
-    set result(cmrr_sequential_[expr {int($frequency)}]) [list $derived $printed]
     sizing::say [format "  %g kHz: %.2f dB derived, %.2f dB as printed" [expr {$frequency / 1e3}] $derived $printed]
 }
 foreach frequency {20e3 100e3} {
     set key [expr {int($frequency)}]
     set figures [sizing::simulate cmrr_sequential_$key cmrr_sequential $typical params [list freq $frequency]]
     set simulated [sizing::figure $figures cmrr_db cmrr_sequential_$key]
-    lassign $result(cmrr_sequential_$key) derived printed
-    set result(cmrr_sequential_$key) [list $derived $printed $simulated \
-        [sizing::compare "sequential CMRR at [expr {$frequency / 1e3}] kHz (dB)" $derived $simulated \
-            [dict get $tolerance cmrr] db] \
-        [sizing::compare "sequential CMRR as printed at [expr {$frequency / 1e3}] kHz (dB)" $printed $simulated \
-            [dict get $tolerance cmrr] db "the printed form 2/tan(pi f T/2) of section 2.4.1"]]
+    set derived [derive::sequentialCmrr $frequency $period derived]
+    set printed [derive::sequentialCmrr $frequency $period printed]
+    sizing::compare "sequential CMRR at [expr {$frequency / 1e3}] kHz (dB)" $derived $simulated \
+        [dict get $tolerance cmrr] db
+    sizing::compare "sequential CMRR as printed at [expr {$frequency / 1e3}] kHz (dB)" $printed $simulated \
+        [dict get $tolerance cmrr] db "the printed form 2/tan(pi f T/2) of section 2.4.1"
 }
 
 proc values {mim corner units stack} {
@@ -214,9 +210,8 @@ set offsetSimulated [expr {sqrt(($chargeSigmaSimulated / $cs) ** 2 + $vioA1Sigma
 sizing::say [format "  charge %.4f fC by hand, %.4f fC over 40 samples; Vio/A1 %.2f uV by hand, %.2f uV over 40 cores" \
     [expr {$chargeSigma * 1e15}] [expr {$chargeSigmaSimulated * 1e15}] [expr {$vioA1Sigma * 1e6}] \
     [expr {$vioA1SigmaSimulated * 1e6}]]
-set result(offset) [list $offsetComputed $offsetSimulated \
-    [sizing::compare "offset sigma at Cs = [format %.3f [expr {$cs * 1e12}]] pF (V)" $offsetComputed $offsetSimulated \
-        [dict get $tolerance offset]]]
+sizing::compare "offset sigma at Cs = [format %.3f [expr {$cs * 1e12}]] pF (V)" $offsetComputed $offsetSimulated \
+    [dict get $tolerance offset]
 if {max($vioA1Sigma, $vioA1SigmaSimulated) > [dict get $budget vio_a1]} {
     error [format "the pair leaves a Vio/A1 sigma of %.2f uV, over the %.0f uV budget" \
         [expr {1e6 * max($vioA1Sigma, $vioA1SigmaSimulated)}] [expr {1e6 * [dict get $budget vio_a1]}]]
@@ -263,10 +258,8 @@ foreach {case gateDrain} {dc_gain 0 dc_gain_miller 6e-15} {
     if {$simulatedSigned <= 0} {
         error "the VCVS op-amp reads a falling gain of $simulatedSigned, against a rising one computed"
     }
-    set result($case) [list [sizing::db $computed] [sizing::db $simulatedSigned] \
-        [sizing::compare [format "DC gain of VCVS stages 20, 20, 30, %.0f fF from vi1 to vu1 (dB)" \
-            [expr {$gateDrain * 1e15}]] [sizing::db $computed] \
-            [sizing::db $simulatedSigned] [dict get $tolerance dc_gain] db]]
+    sizing::compare [format "DC gain of VCVS stages 20, 20, 30, %.0f fF from vi1 to vu1 (dB)" \
+        [expr {$gateDrain * 1e15}]] [sizing::db $computed] [sizing::db $simulatedSigned] [dict get $tolerance dc_gain] db
 }
 foreach name [dict keys $corners] {
     set point [dict get $operating $name]
@@ -302,8 +295,7 @@ foreach name [dict keys $corners] {
     }
     set computedDb [sizing::db [expr {1.0 / (2 * $derive::pi * 1e3 * abs($computed))}]]
     set simulatedDb [sizing::db [expr {1.0 / (2 * $derive::pi * 1e3 * abs($simulated))}]]
-    set result(lag_$name) [list $computed $simulated [sizing::compare \
-        "lag difference at $name, as CMRR at 1 kHz (dB)" $computedDb $simulatedDb [dict get $tolerance lag] db]]
+    sizing::compare "lag difference at $name, as CMRR at 1 kHz (dB)" $computedDb $simulatedDb [dict get $tolerance lag] db
     dict set operating $name lag $computed
     dict set operating $name lag_simulated $simulated
     dict set operating $name a2_loop [dict get $terms a2_loop]
