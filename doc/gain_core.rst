@@ -294,4 +294,4 @@ Note that A1's current moves the shared VSS track, and with it VREF, by about 50
 Open points
 -----------
 
-The review of these sizes (doc/design_review.rst, rows G1 to G3) ran the schematic core inside a whole op-amp and read a lag difference of the V1 and V2 sampling paths of up to 16.0 ns with ideal switches and 20.1 ns with the gate cells as S1 and S2. The sizing script (doc/sizing.rst) reads 7.9 to 10.4 ns with ideal switches at the five corners, within the 16 ns budget, and keeps the pair and the currents. The lag with the gate cells belongs to the switch study of step 6. At the slow and cold crossing the input switches, not the stages, fail. The stages have not been run at the crossings with the bench above, and their noise has not been measured.
+The review of these sizes (doc/design_review.rst, rows G1 to G3) ran the schematic core inside a whole op-amp and read a lag difference of the V1 and V2 sampling paths of up to 16.0 ns with ideal switches and 20.1 ns with the gate cells as S1 and S2. The sizing script (doc/sizing.rst) reads 7.9 to 10.4 ns with ideal switches at the five corners, within the 16 ns budget, and keeps the pair and the currents. The lag with the gate cells belongs to the switch study of step 6. At -40 C with a 1.62 V supply the input switches fail at every process corner. The stages have not been run at the crossings with the bench above, and their noise has not been measured.

@@ -195,3 +195,5 @@ benches/tgate_ron.sp closes amret_tgate_s with 1 mV across it and sweeps its lev
      - 16674
 
 The extracted gate is about 0.5 kOhm above its schematic (1010 ohm at 0 V and tt), which is the resistance of the local-interconnect stripes and buses. Near mid-supply both devices are weak, and 18 kOhm with C1 is a time constant of 44 ns at ss, about a sixth of phi1.
+
+The table covers the five sign-off corners. At -40 C with a 1.62 V supply the largest resistance near mid-supply is 1.09 MOhm at ss and 119 kOhm at ff (`signoff sim signoff/amret.toml ron --corner ss --at temp=-40 --at vdd=1.62`, and the same at ff, on 2026-12-24). Even the figure at ff is a time constant of about 0.3 us with C1, longer than the 217 to 235 ns that phi1s is high at the sign-off corners (Clock generator, section Bench), so the gate does not settle C1 within a phase at any process corner there and is not fit for that end of the range.
